@@ -1,0 +1,78 @@
+# ZARIN-RATIO build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := rtl/zr_ctrl.sv rtl/zr_sync.sv rtl/zr_reset_sync.sv rtl/zr_clock_mux.sv rtl/zr_clock_gate.sv \
+       rtl/zr_ripple.sv rtl/zr_toggle.sv
+VENV := build/venv
+CONFIG := signoff/zarin_ratio.toml
+TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3
+
+.PHONY: all netlist cosim venv tools rtl-test python-test sim signoff pending test clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top .subckt; restore it so that decks can include the file
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	rm -f $(@D)/$*.raw.spice
+
+cosim: build/cosim/zr_ctrl_cosim.so
+
+# vlnggen names the library after the first .v file it is given, so the wrapper is copied under that name
+build/cosim/zr_ctrl_cosim.so: rtl/zr_ctrl_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	rm -rf $(@D)/zr_ctrl_cosim_obj_dir $@
+	cp rtl/zr_ctrl_cosim.sv $(@D)/zr_ctrl_cosim.v
+	cd $(@D) && ngspice vlnggen -- --top-module zr_ctrl_cosim zr_ctrl_cosim.v $(RTL:%=../../%) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing PDK: $(PDK_ROOT)/$(PDK)"; exit 1; }
+
+build/rtl/zr_ctrl_tb: tests/rtl/zr_ctrl_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tests/rtl/zr_ctrl_tb.sv $(RTL)
+
+rtl-test: build/rtl/zr_ctrl_tb
+	vvp -n $< | tee build/rtl/zr_ctrl_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/zr_ctrl_tb.log
+
+python-test: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH python -m pytest -q tests/python
+
+# one conversion at the typical corner, 27 C
+sim: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) conversion --corner tt
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# print the pending list whatever the verdict, then pass the verdict on
+signoff: all venv
+	status=0; PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+test: tools all venv rtl-test python-test signoff
+
+clean:
+	rm -rf build

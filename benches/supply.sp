@@ -1,0 +1,42 @@
+ZARIN-RATIO supply: reading at 1.1 and 1.3 V, at 27 C and at the corner temperature
+.include analog.inc
+BTEMP temp_node 0 V={temper}
+
+.control
+save clk_a clk_b word_gain_node word_offset_node temp_node
+op
+let corner_temp = v(temp_node)
+let readings = vector(4)
+let k = 0
+
+foreach celsius 27 $&corner_temp
+  foreach supply 1.1 1.3
+    echo "supply: analog core at $supply V, $celsius C"
+    destroy all
+    reset
+    option temp=$celsius
+    alter VDDA dc=$supply
+    alter VDDD dc=$supply
+    alter @VEN[pwl] = [ 0 0 1u 0 1.001u $supply ]
+    alter @VSW[pwl] = [ 0 0 15.5u 0 15.501u $supply ]
+    tran 2n 25u
+    meas tran period_a0 trig v(clk_a) val=0.5 rise=1 td=9u targ v(clk_a) val=0.5 rise=31 td=9u
+    meas tran period_b0 trig v(clk_b) val=0.5 rise=1 td=9u targ v(clk_b) val=0.5 rise=31 td=9u
+    meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=18u targ v(clk_a) val=0.5 rise=31 td=18u
+    meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=18u targ v(clk_b) val=0.5 rise=31 td=18u
+    let ratio = (period_b0/period_a0 + period_a1/period_b1)/2
+    let reading = v(word_gain_node)[0]*ratio + v(word_offset_node)[0]
+    echo "reading at $supply V, $celsius C: $&reading"
+    setplot const
+    let readings[k] = reading
+    let k = k + 1
+  end
+end
+
+* the specification's row is at 27 C; the corner temperature is printed beside it
+let shift_c = abs(readings[1] - readings[0])
+let shift_corner_c = abs(readings[3] - readings[2])
+echo "shift_c = $&shift_c"
+echo "shift_corner_c = $&shift_corner_c"
+.endc
+.end

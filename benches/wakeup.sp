@@ -1,0 +1,76 @@
+ZARIN-RATIO wake-up: enable edge to the first count, and ring settling before it
+.include ../spice/zr_macro.spice
+.include sg13g2_stdcell.spice
+.param vdd=1.2
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+
+* EN rises at 2 us through its source resistance
+VEN en_source 0 PWL(0 0 2u 0 2.001u {vdd})
+REN en_source en 10k
+VRST rst_source 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0 1u 0 1.001u {vdd})
+RRST rst_source rst_n 10k
+VWIN win_source 0 0
+RWIN win_source win 10k
+
+xm vdda vddd 0 en rst_n win busy done code_win code12 code11 code10 code9 code8 code7 code6 code5 code4
++ code3 code2 code1 code0 zr_macro
+
+.control
+save en_source busy xm.clk_a xm.clk_b
+tran 2n 36u
+
+* first count: BUSY rises on the edge that opens the first window
+meas tran t_enable when v(en_source)=0.5 rise=1
+meas tran t_first when v(busy)=0.5 rise=1
+let first_count_us = (t_first - t_enable)*1e6
+echo "first_count_us = $&first_count_us"
+
+* final periods: 40 cycles, 1 us into the first half window
+let final_start = t_first + 1e-6
+meas tran final_a trig v(xm.clk_a) val=0.5 rise=1 td=$&final_start targ v(xm.clk_a) val=0.5 rise=41 td=$&final_start
+meas tran final_b trig v(xm.clk_b) val=0.5 rise=1 td=$&final_start targ v(xm.clk_b) val=0.5 rise=41 td=$&final_start
+let period_a = final_a/40
+let period_b = final_b/40
+
+* scan 8-cycle windows from the enable edge to 8 cycles past the first count;
+* the end of the last window off by more than 1% is when the ring settled
+let settled_a = t_enable
+let settled_b = t_enable
+let edge = 1
+let window_end = 0
+while window_end lt t_first + 8*period_a
+  let edge_end = edge + 8
+  meas tran start_a when v(xm.clk_a)=0.5 rise=$&edge td=$&t_enable
+  meas tran end_a when v(xm.clk_a)=0.5 rise=$&edge_end td=$&t_enable
+  if abs((end_a - start_a)/8 - period_a) gt 0.01*period_a
+    let settled_a = end_a
+  end
+  let window_end = end_a
+  let edge = edge + 4
+end
+let edge = 1
+let window_end = 0
+while window_end lt t_first + 8*period_b
+  let edge_end = edge + 8
+  meas tran start_b when v(xm.clk_b)=0.5 rise=$&edge td=$&t_enable
+  meas tran end_b when v(xm.clk_b)=0.5 rise=$&edge_end td=$&t_enable
+  if abs((end_b - start_b)/8 - period_b) gt 0.01*period_b
+    let settled_b = end_b
+  end
+  let window_end = end_b
+  let edge = edge + 4
+end
+let settled_a_us = (settled_a - t_enable)*1e6
+let settled_b_us = (settled_b - t_enable)*1e6
+echo "settled_a_us = $&settled_a_us"
+echo "settled_b_us = $&settled_b_us"
+let settled_last = settled_a
+if settled_b gt settled_a
+  let settled_last = settled_b
+end
+let settled_lead_us = (t_first - settled_last)*1e6
+echo "settled_lead_us = $&settled_lead_us"
+.endc
+.end

@@ -1,0 +1,221 @@
+// ZARIN-RATIO conversion control
+
+module zr_ctrl (
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        win,
+    input  logic        clk_a,
+    input  logic        clk_b,
+    output logic        ana_en,
+    output logic        swap,
+    output logic [12:0] code,
+    output logic        code_win,
+    output logic        done,
+    output logic        busy
+);
+
+    localparam int WAIT_PERIODS = 64;
+    localparam int GAP_PERIODS  = 32;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLE,
+        COUNT,
+        CLOSE,
+        GAP,
+        PUBLISH
+    } state_t;
+
+    state_t      state;
+    logic        active;
+    logic        ref_clk, ptat_clk;
+    logic        ref_rst_n, ptat_rst_n, a_rst_n, b_rst_n;
+    logic        en_sync, win_sync, live_sync, ack_sync;
+    logic        window;
+    logic        second_half;
+    logic        counting;
+    logic        clear;
+    logic        live_seen, live_last;
+    logic [6:0]  wait_count;
+    logic [10:0] ref_count;
+    logic [12:0] ptat_count;
+    logic        ptat_gate, ptat_live, ptat_full;
+    logic        ref_last;
+
+    // Keep the rings running until a stop request is taken, so that a code
+    // being published is never cut short by an EN edge.
+    assign ana_en = en | active;
+    assign busy   = (state == COUNT) || (state == CLOSE) || (state == GAP) || (state == PUBLISH);
+
+    // Reset synchronisers of the ring clocks
+    zr_reset_sync a_sync (.clk(clk_a), .rst_n(rst_n), .sync_rst_n(a_rst_n));
+    zr_reset_sync b_sync (.clk(clk_b), .rst_n(rst_n), .sync_rst_n(b_rst_n));
+
+    // Route the ring carrying V_REF to the reference side
+    zr_clock_mux ref_mux (
+        .select_a(swap), .clk_a(clk_a), .clk_b(clk_b),
+        .a_rst_n(a_rst_n), .b_rst_n(b_rst_n), .clk(ref_clk)
+    );
+    zr_clock_mux ptat_mux (
+        .select_a(~swap), .clk_a(clk_a), .clk_b(clk_b),
+        .a_rst_n(a_rst_n), .b_rst_n(b_rst_n), .clk(ptat_clk)
+    );
+
+    zr_reset_sync ref_sync  (.clk(ref_clk),  .rst_n(rst_n), .sync_rst_n(ref_rst_n));
+    zr_reset_sync ptat_sync (.clk(ptat_clk), .rst_n(rst_n), .sync_rst_n(ptat_rst_n));
+
+    // Synchronise inputs into the reference domain
+    zr_sync en_s   (.clk(ref_clk), .rst_n(ref_rst_n), .d(en),        .q(en_sync));
+    zr_sync win_s  (.clk(ref_clk), .rst_n(ref_rst_n), .d(win),       .q(win_sync));
+    zr_sync live_s (.clk(ref_clk), .rst_n(ref_rst_n), .d(ptat_live), .q(live_sync));
+    zr_sync ack_s  (.clk(ref_clk), .rst_n(ref_rst_n), .d(ptat_gate), .q(ack_sync));
+
+    // Reference counter, 11-bit ripple, clocked only while counting
+    zr_ripple #(.WIDTH(11)) ref_counter (
+        .clk(ref_clk), .enable(counting), .clear(clear), .rst_n(ref_rst_n), .count(ref_count)
+    );
+
+    // The count flag falls on the edge that completes the half window.
+    // ref_count holds N-1 ahead of that edge, so only its low bits are decoded.
+    always_comb begin
+        if (window) ref_last = &ref_count[10:0];
+        else        ref_last = &ref_count[6:0];
+    end
+
+    // Conversion sequence
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            state       <= IDLE;
+            active      <= 1'b0;
+            swap        <= 1'b0;
+            window      <= 1'b0;
+            second_half <= 1'b0;
+            counting    <= 1'b0;
+            clear       <= 1'b1;
+            wait_count  <= '0;
+            live_seen   <= 1'b0;
+            live_last   <= 1'b0;
+        end else begin
+            live_last <= live_sync;
+            if (live_sync != live_last) live_seen <= 1'b1;
+
+            unique case (state)
+                // Stop the rings once EN is seen low
+                IDLE: begin
+                    counting   <= 1'b0;
+                    clear      <= 1'b1;
+                    wait_count <= '0;
+                    live_seen  <= 1'b0;
+                    active     <= en_sync;
+                    if (en_sync) state <= SETTLE;
+                end
+
+                // Wait for both rings to settle before the first window
+                SETTLE: begin
+                    if (wait_count != WAIT_PERIODS[6:0]) wait_count <= wait_count + 7'd1;
+                    if (!en_sync) begin
+                        state <= IDLE;
+                    end else if (wait_count == WAIT_PERIODS[6:0] && live_seen) begin
+                        window      <= win_sync;
+                        second_half <= 1'b0;
+                        clear       <= 1'b0;
+                        counting    <= 1'b1;
+                        state       <= COUNT;
+                    end
+                end
+
+                COUNT: begin
+                    if (!en_sync) begin
+                        counting <= 1'b0;
+                        state    <= IDLE;
+                    end else if (win_sync != window) begin
+                        counting <= 1'b0;
+                        clear    <= 1'b1;
+                        state    <= CLOSE;
+                    end else if (ref_last) begin
+                        counting <= 1'b0;
+                        state    <= CLOSE;
+                    end
+                end
+
+                // Wait until the PTAT gate is seen closed
+                CLOSE: begin
+                    wait_count <= '0;
+                    if (!en_sync && (clear || !second_half)) begin
+                        state <= IDLE;
+                    end else if (!ack_sync) begin
+                        if (clear) begin
+                            window      <= win_sync;
+                            second_half <= 1'b0;
+                            clear       <= 1'b0;
+                            counting    <= 1'b1;
+                            state       <= COUNT;
+                        end else if (second_half) begin
+                            state <= PUBLISH;
+                        end else begin
+                            swap  <= ~swap;
+                            state <= GAP;
+                        end
+                    end
+                end
+
+                // Let the swapped channels settle before the second half
+                GAP: begin
+                    wait_count <= wait_count + 7'd1;
+                    if (!en_sync) begin
+                        state <= IDLE;
+                    end else if (win_sync != window) begin
+                        clear <= 1'b1;
+                        state <= CLOSE;
+                    end else if (wait_count == GAP_PERIODS[6:0] - 7'd1) begin
+                        second_half <= 1'b1;
+                        counting    <= 1'b1;
+                        state       <= COUNT;
+                    end
+                end
+
+                PUBLISH: begin
+                    clear       <= 1'b1;
+                    second_half <= 1'b0;
+                    if (en_sync) begin
+                        state <= CLOSE;
+                    end else begin
+                        state <= IDLE;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // Output register, loaded from the frozen PTAT count
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code     <= '0;
+            code_win <= 1'b0;
+            done     <= 1'b0;
+        end else if (state == PUBLISH) begin
+            code     <= ptat_count;
+            code_win <= window;
+            done     <= ~done;
+        end
+    end
+
+    // PTAT side: the gate follows the count flag through one synchroniser
+    // for both edges, so the PTAT window spans exactly the reference count.
+    zr_sync gate_s (.clk(ptat_clk), .rst_n(ptat_rst_n), .d(counting), .q(ptat_gate));
+
+    always_ff @(posedge ptat_clk or negedge ptat_rst_n) begin
+        if (!ptat_rst_n) ptat_live <= 1'b0;
+        else             ptat_live <= ~ptat_live;
+    end
+
+    // Saturate at 8191 instead of wrapping
+    assign ptat_full = &ptat_count;
+
+    zr_ripple #(.WIDTH(13)) ptat_counter (
+        .clk(ptat_clk), .enable(ptat_gate & ~ptat_full), .clear(clear), .rst_n(ptat_rst_n), .count(ptat_count)
+    );
+
+endmodule

@@ -1,0 +1,17 @@
+// Two-flop synchroniser
+
+module zr_sync (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic d,
+    output logic q
+);
+
+    logic meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) {q, meta} <= 2'b00;
+        else        {q, meta} <= {meta, d};
+    end
+
+endmodule
