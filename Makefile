@@ -14,7 +14,7 @@ VENV := build/venv
 CONFIG := signoff/zarin_ratio.toml
 TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3
 
-.PHONY: all netlist cosim venv tools rtl-test python-test sim signoff pending test clean
+.PHONY: all netlist cosim venv tools rtl-test python-test words sim signoff pending test clean
 
 all: netlist cosim
 
@@ -58,6 +58,10 @@ rtl-test: build/rtl/zr_ctrl_tb
 
 python-test: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH python -m pytest -q tests/python
+
+# regenerate the default conversion words after a change to the analog blocks
+words: netlist venv
+	$(VENV)/bin/python benches/conversion_words.py
 
 # one conversion at the typical corner, 27 C
 sim: all venv

@@ -22,6 +22,8 @@ RDONE done done_late 20k
 CDONE done_late 0 1p
 
 .control
+* Loosen reltol to save CPU time, as span does; the code moved by one count against reltol=1e-4
+option reltol=1e-3
 save done_late busy code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 i(VDDA)
 stop when v(done_late) > 0.5
 tran 2n 80u

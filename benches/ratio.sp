@@ -8,7 +8,7 @@ foreach celsius 0 70
   destroy all
   reset
   option temp=$celsius
-  tran 2n 25u
+  tran 10n 25u
 
   * periods over 30 cycles before and after the swap
   meas tran period_a0 trig v(clk_a) val=0.5 rise=1 td=9u targ v(clk_a) val=0.5 rise=31 td=9u

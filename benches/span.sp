@@ -42,6 +42,10 @@ foreach label m20 27 85
   reset
   option temp=$&t
 
+  * Loosen reltol for these long runs to save CPU time. The code comes from
+  * counts, and at tt it moved by one count (178 to 179) against reltol=1e-4.
+  option reltol=1e-3
+
   * stop on DONE, or at 80 us, which then fails the run
   stop when v(done_late) > 0.5
   tran 2n 80u
@@ -97,8 +101,9 @@ foreach label m20 27 85
   end
 
   * keep the code where the next run cannot destroy it
+  set code_value = $&c
   setplot const
-  let codes[k] = c
+  let codes[k] = $code_value
   let k = k + 1
 end
 

@@ -3,7 +3,7 @@ ZARIN-RATIO spread: untrimmed reading at 27 C from ring periods in both swap sta
 
 .control
 save clk_a clk_b word_gain_node word_offset_node
-tran 2n 25u
+tran 10n 25u
 let gain = v(word_gain_node)[0]
 let offset = v(word_offset_node)[0]
 

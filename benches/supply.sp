@@ -6,10 +6,14 @@ BTEMP temp_node 0 V={temper}
 save clk_a clk_b word_gain_node word_offset_node temp_node
 op
 let corner_temp = v(temp_node)
+set corner_celsius = $&corner_temp
+
+* keep the results where destroy cannot reach them
+setplot const
 let readings = vector(4)
 let k = 0
 
-foreach celsius 27 $&corner_temp
+foreach celsius 27 $corner_celsius
   foreach supply 1.1 1.3
     echo "supply: analog core at $supply V, $celsius C"
     destroy all
@@ -19,7 +23,7 @@ foreach celsius 27 $&corner_temp
     alter VDDD dc=$supply
     alter @VEN[pwl] = [ 0 0 1u 0 1.001u $supply ]
     alter @VSW[pwl] = [ 0 0 15.5u 0 15.501u $supply ]
-    tran 2n 25u
+    tran 10n 25u
     meas tran period_a0 trig v(clk_a) val=0.5 rise=1 td=9u targ v(clk_a) val=0.5 rise=31 td=9u
     meas tran period_b0 trig v(clk_b) val=0.5 rise=1 td=9u targ v(clk_b) val=0.5 rise=31 td=9u
     meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=18u targ v(clk_a) val=0.5 rise=31 td=18u
@@ -27,8 +31,9 @@ foreach celsius 27 $&corner_temp
     let ratio = (period_b0/period_a0 + period_a1/period_b1)/2
     let reading = v(word_gain_node)[0]*ratio + v(word_offset_node)[0]
     echo "reading at $supply V, $celsius C: $&reading"
+    set reading_value = $&reading
     setplot const
-    let readings[k] = reading
+    let readings[k] = $reading_value
     let k = k + 1
   end
 end

@@ -1,17 +1,12 @@
 // Reset synchroniser
 
+// Asserts at once and releases on the second clock edge
 module zr_reset_sync (
     input  logic clk,
     input  logic rst_n,
     output logic sync_rst_n
 );
 
-    logic meta;
-
-    // Assert at once, release on the second clock edge
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) {sync_rst_n, meta} <= 2'b00;
-        else        {sync_rst_n, meta} <= {meta, 1'b1};
-    end
+    zr_sync release_sync (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(sync_rst_n));
 
 endmodule

@@ -208,6 +208,7 @@ module zr_ctrl_tb;
         end
         check(stuck >= 1, "PTAT count saturates at 8191");
 
+        $display("failures = %0d", failures);
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;
     end
@@ -215,6 +216,7 @@ module zr_ctrl_tb;
     initial begin
         #(40_000_000);
         $display("FAIL: time-out");
+        $display("failures = %0d", failures + 1);
         $display("%0d passed, %0d failed", checks - failures, failures + 1);
         $finish;
     end

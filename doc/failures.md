@@ -1,0 +1,74 @@
+# Design failures
+
+Each entry is a failure met while designing ZARIN-RATIO, with its cause and the fix that the design now
+carries. Attempts at a limit that is still missed are recorded under the row's name at the end.
+
+## zr_bias
+
+- **Slow start-up.** The first cut settled in 3.8 to 4.5 us at tt. About 1 pF of PMOS gate on the
+  mirror line (outputs of L 4 um) and a 16u/2u M2 made the loop slow. The outputs now use L 2 um PMOS and
+  the core L 1 um NMOS, which settles within 3.1 us at ss_cold.
+- **Costly start-up pull-up.** One 0.15/100 um PMOS with its gate at the rail still passed 39 nA at tt.
+  Two in series pass about 25 nA.
+- **Power-down leakage of 66 nA at ff_hot.** Off sg13_lv_nmos of L 0.5 um or more leak about 5 nA each
+  at 85 C, 1.3 V (M2 with its drain at VDD, a precharged KICK pull-down, the PD_N inverter). KICK is now
+  clamped low instead of precharged, PMOS switches are in series with M2 and with the injector, and the
+  PD_N inverter NMOS is L 0.13 um. The block now draws 5.5 nA.
+
+## zr_gen
+
+- **Supply sensitivity.** Separate tail and sink mirrors moved the ratio 2.2% between 1.1 and 1.3 V,
+  because the weak-inversion bias mirror changed its current by 3.6% per 0.1 V. The current ratio of
+  each delta-VGS pair now comes from a local NMOS mirror, and the bias mirror is cascoded (-0.12%).
+- **Starved core.** A core follower that fed the divider directly carried the supply current less the
+  divider current, close to zero at low bias. A flipped voltage follower now fixes the core current.
+- **Slow settling.** 6 to 7 us even with ideal bias: the PTAT nodes overshot and discharged through 37 nA
+  into about 2.5 pF of gate. The pair length went from 4 um to 2 um and the filters from 0.49 pF to
+  0.22 pF.
+- **Oscillation near 1 MHz** with the core device at 4u/9u, whose gate-source capacitance coupled the core
+  back to V_PTAT. The core device went back to about 9 um2 and C3 was added on node X.
+- **Zero slope lost with the real bias.** The PTAT-like current of zr_bias pushed V_REF up 11.7 mV over
+  temperature. The core device's W/L went from 0.44 to 1.78, the core fell to about 0.525 V, and the
+  divider tap moved from 1/2 to 6/11 to keep the ratio at 85 C under 0.92 at ff_hot.
+
+## zr_gm and zr_vco
+
+- **Ring frequency not proportional to current.** f/IIN fell about 24% from 0.3 to 0.55 uA with small
+  strong-inversion loads and nonlinear device capacitance. Weak-inversion loads, cross-coupled at half
+  the diode width, and linear cap_cmim loads brought it to about 3% at tt.
+- **Wake pulse too short.** The first HOLD pulse lasted 0.1 us. A stack of two 50 um long NMOS onto
+  216 fF gives about 0.9 us.
+- **Undefined hold state.** Holding only one node low left stage 1 fighting it. Tail 1 is now steered
+  into the opposite node while HOLD is high.
+- **OTA offset of 2.3 mV at ff_hot** from about 4 nA of off-leakage in the 0.15u/0.5u power-down clamps on
+  internal nodes. The first-stage clamp was removed and the rest lengthened (pass-gate clamp L 2 um).
+- **Power-down current of 59 nA at ff_hot** in zr_vco: pass-device off-leakage (34 nA), inverter
+  leakage and gate tunnelling in switches that stay on. The pass device is now 0.6u/2u, the inverters
+  4 um long, and the HOLD scheme needs no extra inverter (9.4 nA).
+- **Pass gate out of reach.** A five-transistor OTA could not lift the pass gate to the 0.85 V it needs at
+  ss_cold, so a second gain stage was added.
+
+## zr_restore
+
+- **Power-down leakage of 13 nA at ff_hot** from the same NMOS leakage in the tail reference and the
+  turnaround, plus L 0.13 um PMOS. PMOS series switches of L 0.5 um and an output PMOS of L 0.3 um bring
+  it to 4.3 nA.
+- **Duty cycle drifting to 60 to 70%.** Large-L mirror gates (20 fF or more at 50 nA) slowed the pull-up
+  path. The mirrors are now L 0.3 um.
+- **Supply current over its budget.** 1.6 uA at tt against 0.75 uA, mostly crowbar current in the first
+  inverter on the ring's slow edges. Smaller mirrors and half the tail current brought it to 1.07 uA,
+  still over the block budget (the macro total stays within its row).
+
+## Control and benches
+
+- **Reset never applied in the RTL test.** An asynchronous reset held low from time zero gives no edge,
+  so the registers stayed unknown. The test now starts with RST_N high and pulls it low.
+- **Temperature lost between runs.** ngspice's `reset` restores the deck's `.temp`, so a temperature set
+  before it was ignored and the ratio bench returned identical periods at 0 and 70 C. The benches now set
+  the temperature after `reset`.
+- **Loop variable named temp.** A `foreach temp` loop collides with ngspice's own `temp` option. The
+  benches use `celsius`.
+- **Co-simulation library not built.** vlnggen names its library after the first `.v` file, and builds
+  nothing when it gets only `.sv` files. The Makefile copies the wrapper under a `.v` name in `build/`.
+- **Ring ports in reverse.** d_cosim packs the first node of a vector into its most significant bit, so
+  the control's outputs came out reversed until the macro listed both vectors MSB first.
