@@ -41,6 +41,7 @@ def kit_header(pdk_root):
         f".lib {models}/cornerMOShv.lib mos_tt",
         f".lib {models}/cornerRES.lib res_typ",
         f".lib {models}/cornerCAP.lib cap_typ",
+        ".option seed=1 method=gear reltol=1e-4",
         ".temp 27",
     ])
 

@@ -1,7 +1,7 @@
 zr_gen operating point over temperature, fed by zr_bias
 .include ../build/netlist/zr_bias.spice
 .include ../build/netlist/zr_gen.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .param vdd=1.2
 
 * supplies, generator on its own source

@@ -2,7 +2,7 @@ zr_gm loop gain with zr_vco as its load
 .include ../build/netlist/zr_bias.spice
 .include ../build/netlist/zr_gm.spice
 .include ../build/netlist/zr_vco.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
 

@@ -109,7 +109,9 @@ end
 
 let rising = (codes[1] gt codes[0]) and (codes[2] gt codes[1])
 let code_span = codes[2] - codes[0]
+let ratio_85 = codes[2]/256
 echo "rising = $&rising"
 echo "code_span = $&code_span"
+echo "ratio_85 = $&ratio_85"
 .endc
 .end

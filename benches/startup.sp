@@ -1,6 +1,6 @@
 zr_bias start-up after a supply ramp and after a PD_N edge
 .include ../build/netlist/zr_bias.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
 
