@@ -29,7 +29,9 @@ First review
    * - R2
      - Without a swap, the ring loads' VT difference gives 3.5 to 9 C of spread.
      - serious
-     - zr_swap exchanges V_PTAT and V_REF between the channels halfway through every window.
+     - zr_swap exchanges V_PTAT and V_REF between the channels halfway through every window. The
+       counters average the two states arithmetically, which leaves x (g + 1/g)/2 for a channel gain
+       ratio g, so the ring loads are long (L 1.5 um) to hold g within about 2%.
      - spread bench, which prints the reading with and without the swap; row ratio_spread
    * - R3
      - Synchronous 13-bit counters on the ring clocks draw 8 to 12 uA, which the co-simulated logic
@@ -53,7 +55,8 @@ First review
    * - R6
      - Large ring mirrors slew slowly at wake-up and break the 20 us wake-up.
      - serious
-     - Small ring devices, and a HOLD pulse of about 0.9 us in zr_vco that pulls the mirror line down.
+     - Moderate ring devices (mirror 2u/8u), and a HOLD pulse of about 0.9 us in zr_vco that pulls the
+       mirror line down.
      - rows wakeup_time and wakeup_order
    * - R7
      - A fixed 35 us run holds no conversion at ss_cold.
@@ -108,10 +111,10 @@ Second review
      - If V_REF falls with a fast corner, the ratio reaches 1 inside the range, and rings that share a
        supply can lock, so the code sticks.
      - serious
-     - The ratio at 27 C is held near 0.69 (tt), so the highest ratio at 85 C over the corners is about
-       0.89.
-     - row ratio_ceiling (gen.ratio_85 at most 0.92 at every corner); the extracted pair with shared
-       supply impedance at ff_hot, 85 C: not yet (drawn pair)
+     - The voltage ratio at 85 C is at most 0.89 over the corners, but the ring's frequency is close to
+       I^0.8, so the frequency ratio at 85 C reaches 0.94 at ff_hot. Still open.
+     - row ratio_ceiling (f_PTAT/f_REF at 85 C at most 0.92 at every corner), listed as pending with
+       0.9375; the extracted pair with shared supply impedance at ff_hot, 85 C: not yet (drawn pair)
    * - S2
      - Start and stop levels that pass separate synchronisers stretch the PTAT window by about two REF
        periods a half, so 8-bit readings are over 4 C high.

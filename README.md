@@ -26,21 +26,28 @@ power-down pin and a defined wake-up.
 
 ## Results
 
-Every figure below comes from transistor-level ngspice runs of the schematic netlists (estimated wire
-loads, no layout yet), made by `signoff sim` or `signoff run` on the benches named. The limits are the
-specification's.
+Every figure below comes from transistor-level ngspice runs of the schematic netlists (with estimated
+wire loads and no layout yet), made by `signoff run signoff/zarin_ratio.toml` on the benches named, with
+the control co-simulated through Verilator where the bench holds the whole macro. The limits are the
+specification's. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C) and ff_hot (ff, 1.3 V, 85 C);
+the span bench sweeps -20, 27 and 85 C at each corner's process and supply.
 
-| Figure | Limit | Value | Corner | Run | Source |
-|---|---|---|---|---|---|
-| Code at 27 C, 8-bit window | | 178 | tt | `benches/conversion.sp` | schematic |
-| Average supply current (VDDA) over a conversion | at most 20 uA | 8.72 uA | tt, 27 C | `benches/conversion.sp` | schematic |
-| Power-down current of the analog blocks | at most 100 nA | 71.3 nA | ff_hot | `benches/powerdown.sp` | schematic |
-| Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.55 and 2.15 us | tt | `benches/startup.sp` | schematic |
-| Phase margin of the transconductor loop | at least 45 deg | 75.0 deg | tt | `benches/loop.sp` | schematic |
-| V_PTAT/V_REF at -20, 27 and 85 C | | 0.586, 0.685, 0.816 | tt | `benches/gen.sp` | schematic |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| 8-bit codes at -20, 27 and 85 C | rising | 163, 190, 222 | 152, 176, 208 | 179, 206, 240 | span | schematic |
+| Code span from -20 to 85 C, 8-bit window | at least 45 codes | 59 | 56 | 61 | span | schematic |
+| 1-sigma of the untrimmed reading at 27 C, 30 mismatch samples | at most 4 C | 2.17 C | | | spread | schematic |
+| Average VDDA current over a conversion, 27 C | at most 20 uA | 8.74 uA | | | span | schematic |
+| Power-down current of the analog blocks | at most 100 nA | | | 71.4 nA | powerdown | schematic |
+| Enable edge to the first count | at most 20 us | 8.70 us | 11.41 us | 5.51 us | wakeup | schematic |
+| Lead of ring settling (1%) over the first count | at least 0 us | 4.18 us | 4.07 us | 1.65 us | wakeup | schematic |
+| Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.55, 2.15 us | 2.47, 3.09 us | 0.45, 0.84 us | startup | schematic |
+| Phase margin of the transconductor loop, V_IN 0.18 and 0.31 V | at least 45 deg | 75.0, 75.4 | 77.8, 78.1 | 71.6, 72.1 | loop | schematic |
+| f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.867 | 0.813 | 0.938 (missed) | span | schematic |
 
-The figures at every corner, and the rows that are still open, are printed by `make test`; the rows
-not yet met stand in `signoff/pending` with their reasons.
+The rows of the specification that are not built or not met yet stand in `signoff/pending`, which
+`make test` prints with their reasons. The supply-shift row is measured by the supply bench at 1.1 and
+1.3 V.
 
 ## Pins
 

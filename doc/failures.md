@@ -47,6 +47,19 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
   4 um long, and the HOLD scheme needs no extra inverter (9.4 nA).
 - **Pass gate out of reach.** A five-transistor OTA could not lift the pass gate to the 0.85 V it needs at
   ss_cold, so a second gain stage was added.
+- **Channel gain mismatch of about 25%.** The first ring loads (diode 4u/0.13u with a cross-coupled
+  2u/0.13u device) ran in weak inversion, where the split of current between diode and cross-coupled
+  device follows their VT difference exponentially, and L 0.13 um adds a length mismatch that a wider
+  device does not reduce. The counters take the arithmetic mean of the two swap states, so the residual
+  x (g + 1/g)/2 gave a spread of 23 C at tt (spread bench, 30 samples). With one device group mismatched at
+  a time (two rings, 20 seeds) the cross-coupled loads gave 21% and the diode loads 17.6%. The loads are
+  now 3u/1.5u and 1.7u/1.5u, the mirror 2u/8u, and the 20 fF cap_cmim per node are gone because the load
+  gates set the frequency. The gain mismatch fell to 1.7% and the spread to 2.18 C.
+- **A ring that stopped switching its restorer.** In mismatch sample 18 the load mismatch left channel B
+  with a 30 mV differential offset, so its restorer stopped toggling until the swap, and the period
+  measure silently took the swapped state. Matched loads removed the offset (g = 1.02 in that sample).
+- **Rings that sit still.** Wide long loads (W/L of 8 to 16) pulled the levels to about 0.1 V and stopped
+  the ring at tt or ff_hot. The loads keep a W/L of about 2.
 
 ## zr_restore
 
@@ -70,5 +83,32 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
   benches use `celsius`.
 - **Co-simulation library not built.** vlnggen names its library after the first `.v` file, and builds
   nothing when it gets only `.sv` files. The Makefile copies the wrapper under a `.v` name in `build/`.
+- **Words run without the sign-off options.** The conversion-word generator wrote its own model header
+  without `method=gear reltol=1e-4`, and the ratio run at 70 C stopped with 'timestep too small' on the
+  PD_N buffer input. The generator now writes the same options as the sign-off configuration.
+- **Supply bench timed out at ff_hot.** Four runs of 25 us at 15 MHz rings took more than the
+  bench's 20 minutes. The swap now comes at 12.5 us, each state is measured over 20 cycles, the run ends
+  at 19 us, and the bench has 40 minutes.
 - **Ring ports in reverse.** d_cosim packs the first node of a vector into its most significant bit, so
   the control's outputs came out reversed until the macro listed both vectors MSB first.
+
+## Attempts at missed limits
+
+### ratio_spread (1-sigma of the untrimmed reading at 27 C, at most 4 C)
+
+| Attempt | Change | Result (spread bench, tt, 30 samples unless stated) |
+|---|---|---|
+| 1 | first-cut ring, loads 4u/0.13u and 2u/0.13u | 23.0 C (unswapped 76 C) |
+| 2 | loads 4u/0.5u (two rings, 20 seeds) | gain mismatch 9.9%, f/VIN error 7.7% |
+| 3 | loads 3u/0.4u (two rings) | gain mismatch 3.9%, f 16 MHz, 25 MHz at ff_hot |
+| 4 | loads 4u/1u without cap_cmim (two rings) | gain mismatch 3.7%, no oscillation at ff_hot |
+| 5 | loads 3u/1.5u and 1.7u/1.5u, mirror 2u/8u, no cap_cmim | 2.18 C (unswapped 6.53 C), met |
+
+The price of attempt 5 is linearity: f is now close to I^0.8 (f/VIN at 0.18 V is 12.7% above its value
+at 0.30 V at tt, 27% at ff_hot), which the two-point trim must absorb.
+
+### ratio_ceiling (project row: f_PTAT/f_REF at 85 C at most 0.92, so the rings never lock)
+
+| Attempt | Change | Result (span bench) |
+|---|---|---|
+| 1 | zr_gen divider tapped at 6/11 of the core, ring f close to I^0.8 | 0.867 tt, 0.8125 ss_cold, 0.9375 ff_hot: missed at ff_hot |
