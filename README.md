@@ -43,11 +43,12 @@ the span bench sweeps -20, 27 and 85 C at each corner's process and supply.
 | Lead of ring settling (1%) over the first count | at least 0 us | 4.18 us | 4.07 us | 1.65 us | wakeup | schematic |
 | Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.55, 2.15 us | 2.47, 3.09 us | 0.45, 0.84 us | startup | schematic |
 | Phase margin of the transconductor loop, V_IN 0.18 and 0.31 V | at least 45 deg | 75.0, 75.4 | 77.8, 78.1 | 71.6, 72.1 | loop | schematic |
+| Reading shift between 1.1 and 1.3 V at 27 C | at most 2 C | 0.39 C | 0.58 C | 0.04 C | supply | schematic |
+| The same at the corner's own temperature (printed only) | | 0.39 C | 0.62 C | 1.84 C | supply | schematic |
 | f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.867 | 0.813 | 0.938 (missed) | span | schematic |
 
 The rows of the specification that are not built or not met yet stand in `signoff/pending`, which
-`make test` prints with their reasons. The supply-shift row is measured by the supply bench at 1.1 and
-1.3 V.
+`make test` prints with their reasons.
 
 ## Pins
 
