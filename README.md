@@ -87,7 +87,7 @@ make test    # builds everything, runs the RTL and Python tests and the whole si
 `make test` builds the leaf netlists from the xschem schematics in `cells/`, the co-simulation library
 of the control from `rtl/`, and a Python environment from `requirements.txt`, then runs
 `signoff run signoff/zarin_ratio.toml`. A whole run takes about 45 minutes on 8 cores, and `make sim`
-about 5 minutes.
+about 7 minutes.
 
 ## Layout of the repository
 
