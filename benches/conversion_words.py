@@ -86,7 +86,8 @@ def main():
 
     # Fit the two trim points
     ratios = read_ratios(done.stdout)
-    gain, offset = two_point_words(*TRIM_TEMPS[:1], ratios[TRIM_TEMPS[0]], TRIM_TEMPS[1], ratios[TRIM_TEMPS[1]])
+    low, high = TRIM_TEMPS
+    gain, offset = two_point_words(low, ratios[low], high, ratios[high])
     Path(args.out).write_text(words_file(gain, offset, ratios))
     print(f"conversion words: gain {gain:.4f} C, offset {offset:.4f} C written to {args.out}")
 
