@@ -3,7 +3,6 @@
 .include ../spice/zr_analog.spice
 .include sg13g2_stdcell.spice
 .include conversion_words.inc
-.param vdd=1.2
 .param swap_at=15.5u
 
 * supplies

@@ -1,7 +1,6 @@
 ZARIN-RATIO conversion: one 8-bit conversion of the whole macro
 .include ../spice/zr_macro.spice
 .include sg13g2_stdcell.spice
-.param vdd=1.2
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

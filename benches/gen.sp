@@ -2,7 +2,6 @@ zr_gen operating point over temperature, fed by zr_bias
 .include ../build/netlist/zr_bias.spice
 .include ../build/netlist/zr_gen.spice
 .include sg13g2_stdcell.spice
-.param vdd=1.2
 
 * supplies, generator on its own source
 VDDB VDDB 0 {vdd}

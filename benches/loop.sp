@@ -3,7 +3,6 @@ zr_gm loop gain with zr_vco as its load
 .include ../build/netlist/zr_gm.spice
 .include ../build/netlist/zr_vco.spice
 .include sg13g2_stdcell.spice
-.param vdd=1.2
 .options method=gear reltol=1e-4
 
 * supply and power-down pin

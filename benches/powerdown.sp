@@ -1,7 +1,6 @@
 ZARIN-RATIO power-down: analog supply current with EN low
 .include ../spice/zr_macro.spice
 .include sg13g2_stdcell.spice
-.param vdd=1.3
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

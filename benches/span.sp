@@ -1,7 +1,6 @@
 ZARIN-RATIO span: 8-bit conversions of the whole macro at -20, 27 and 85 C
 .include ../spice/zr_macro.spice
 .include sg13g2_stdcell.spice
-.param vdd=1.2
 
 * supplies
 VDDA vdda 0 {vdd}

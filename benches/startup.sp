@@ -1,7 +1,6 @@
 zr_bias start-up after a supply ramp and after a PD_N edge
 .include ../build/netlist/zr_bias.spice
 .include sg13g2_stdcell.spice
-.param vdd=1.2
 .options method=gear reltol=1e-4
 
 * ramp the supply with PD_N tied high
