@@ -214,8 +214,11 @@ C {lab_pin.sym} 1350 1370 0 0 {name=l131 lab=RB4}
 C {lab_pin.sym} 1350 1430 0 0 {name=l132 lab=RB5}
 C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=R11 w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1370 0 0 {name=l133 lab=RB5}
-C {lab_pin.sym} 1500 1430 0 0 {name=l134 lab=VSS}
-T {eleven matched 203k units, VREF = 6/11 of VC} 0 1300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 1430 0 0 {name=l134 lab=RB6}
+C {sg13g2_pr/rppd.sym} 1650 1400 0 0 {name=R12 w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 1370 0 0 {name=l180 lab=RB6}
+C {lab_pin.sym} 1650 1430 0 0 {name=l181 lab=VSS}
+T {twelve matched 203k units, VREF = 7/12 of VC} 0 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 spiceprefix=X m=1}
 T {VPTAT filter, 0.22 pF} 40 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1670 0 0 {name=l135 lab=VPTAT}

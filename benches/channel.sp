@@ -1,0 +1,80 @@
+ZARIN-RATIO channel: ring frequency and channel current against transconductor input
+.include ../build/netlist/zr_bias.spice
+.include ../build/netlist/zr_gm.spice
+.include ../build/netlist/zr_vco.spice
+.include ../build/netlist/zr_restore.spice
+.include sg13g2_stdcell.spice
+
+* supply and PD_N through a kit buffer
+VDD vdd 0 {vdd}
+VEN en_source 0 PWL(0 0 0.5u 0 0.501u {vdd})
+REN en_source en_in 10k
+XBUF pd_n en_in vdd 0 sg13g2_buf_1
+
+* bias, unused outputs into diode loads
+XBIAS vdd 0 pd_n ib0 ib1 ib2 ib3 ib_ota ib_spare ib_rst ib_rst_spare zr_bias
+XD0 ib0 ib0 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+XD1 ib1 ib1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+XD2 ib2 ib2 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+XD3 ib3 ib3 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+XD4 ib_spare ib_spare 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+XD5 ib_rst_spare ib_rst_spare 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+
+* input through the on-resistance of a swap switch
+VIN vin_source 0 0.25
+RIN vin_source vin 5k
+XWIN vin 0 cparasitic C=10f
+
+* channel, the ring current sensed between ring and transconductor
+XGM vdd 0 pd_n ib_ota vin iout zr_gm
+VSENSE iin iout 0
+XVCO vdd 0 pd_n iin outp outn zr_vco
+XRST vdd 0 pd_n ib_rst outp outn clk zr_restore
+XLOAD clk_out clk vdd 0 sg13g2_buf_1
+
+.control
+save clk i(VSENSE) xgm.fb
+let inputs = vector(6)
+let inputs[0] = 0.15
+let inputs[1] = 0.18
+let inputs[2] = 0.21
+let inputs[3] = 0.24
+let inputs[4] = 0.27
+let inputs[5] = 0.30
+setplot const
+let freqs = vector(6)
+let currents = vector(6)
+let k = 0
+foreach label 150 180 210 240 270 300
+  let vin_now = const.inputs[const.k]
+  echo "channel: input $&vin_now V"
+  destroy all
+  reset
+  alter VIN dc = $&vin_now
+  tran 10n 12u
+  meas tran cycles20 trig v(clk) val=0.5 rise=1 td=7.5u targ v(clk) val=0.5 rise=21 td=7.5u
+  meas tran iring avg i(VSENSE) from=7.5u to=12u
+  meas tran vfb avg v(xgm.fb) from=7.5u to=12u
+  let f_mhz = 20/cycles20/1e6
+  let i_ua = iring*1e6
+  let r_kohm = vfb/iring/1e3
+  echo "f_mhz_$label = $&f_mhz"
+  echo "i_ua_$label = $&i_ua"
+  echo "r_kohm_$label = $&r_kohm"
+  set f_value = $&f_mhz
+  set i_value = $&i_ua
+  setplot const
+  let freqs[k] = $f_value
+  let currents[k] = $i_value
+  let k = k + 1
+end
+
+* exponents of f against input and of f against current over the range
+let power_vin = ln(freqs[5]/freqs[0])/ln(inputs[5]/inputs[0])
+let power_i = ln(freqs[5]/freqs[0])/ln(currents[5]/currents[0])
+let power_i_hi = ln(freqs[5]/freqs[3])/ln(currents[5]/currents[3])
+echo "power_vin = $&power_vin"
+echo "power_i = $&power_i"
+echo "power_i_high = $&power_i_hi"
+.endc
+.end
