@@ -4,177 +4,216 @@ K {}
 V {}
 S {}
 E {}
-T {Beta-multiplier bias} -400 -300 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -160 0 0 {name=p3 lab=PD_N}
-C {opin.sym} -400 -140 0 0 {name=p4 lab=IB_GEN0}
-C {opin.sym} -400 -120 0 0 {name=p5 lab=IB_GEN1}
-C {opin.sym} -400 -100 0 0 {name=p6 lab=IB_GEN2}
-C {opin.sym} -400 -80 0 0 {name=p7 lab=IB_GEN3}
-C {opin.sym} -400 -60 0 0 {name=p8 lab=IB_OTA_A}
-C {opin.sym} -400 -40 0 0 {name=p9 lab=IB_OTA_B}
-C {opin.sym} -400 -20 0 0 {name=p10 lab=IB_RST_A}
-C {opin.sym} -400 0 0 0 {name=p11 lab=IB_RST_B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit diode, weak inversion} 40 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NBIAS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NBIAS}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8x unit sets dVGS across R} 440 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=NDRAIN}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=NBIAS}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=NSRC}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 2u, small gate area for settling} 840 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=PBIAS}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matches M3, 1:1 loop} 1240 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=PBIAS}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=NBIAS}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {1.4 MOhm total sets 50 nA} 1640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=NSRC}
-C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=RTAP1}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {series segment} 2040 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=RTAP1}
-C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=RTAP2}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {series segment} 40 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 270 0 0 {name=l21 lab=RTAP2}
-C {lab_pin.sym} 0 330 0 0 {name=l22 lab=RTAP3}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R4 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {series segment} 440 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 270 0 0 {name=l23 lab=RTAP3}
-C {lab_pin.sym} 400 330 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M5 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PD_N inverter, long for leakage} 840 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=PD_N}
-C {lab_pin.sym} 820 330 0 0 {name=l27 lab=PD_B}
-C {lab_pin.sym} 820 300 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {short L leaks least in this kit} 1240 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=PD_B}
-C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=PD_N}
-C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp, L 0.5u limits leakage} 1640 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1580 300 0 0 {name=l34 lab=PD_N}
-C {lab_pin.sym} 1620 330 0 0 {name=l35 lab=PBIAS}
-C {lab_pin.sym} 1620 300 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp, L 0.5u limits leakage} 2040 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 270 0 0 {name=l37 lab=NBIAS}
-C {lab_pin.sym} 1980 300 0 0 {name=l38 lab=PD_B}
-C {lab_pin.sym} 2020 330 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 2020 300 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds start-up off in power-down} 40 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l41 lab=KICK}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=PD_B}
-C {lab_pin.sym} 20 630 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M10 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up, about 25 nA} 440 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 380 600 0 0 {name=l46 lab=PD_B}
-C {lab_pin.sym} 420 630 0 0 {name=l47 lab=PULL}
-C {lab_pin.sym} 420 600 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M11 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second half of weak pull-up} 840 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l49 lab=PULL}
-C {lab_pin.sym} 780 600 0 0 {name=l50 lab=PD_B}
-C {lab_pin.sym} 820 630 0 0 {name=l51 lab=KICK}
-C {lab_pin.sym} 820 600 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M12 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2x unit overpowers pull-up} 1240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l53 lab=KICK}
-C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=NBIAS}
-C {lab_pin.sym} 1220 630 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 1220 600 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M13 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {injects only while NBIAS is low} 1640 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l57 lab=INJECT}
-C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=KICK}
-C {lab_pin.sym} 1620 630 0 0 {name=l59 lab=NBIAS}
-C {lab_pin.sym} 1620 600 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS pass blocks leakage in power-down} 2040 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 570 0 0 {name=l61 lab=PBIAS}
-C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=PD_B}
-C {lab_pin.sym} 2020 630 0 0 {name=l63 lab=INJECT}
-C {lab_pin.sym} 2020 600 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-T {wire to eight output mirrors} 40 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 870 0 0 {name=l65 lab=PBIAS}
-C {lab_pin.sym} 0 930 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-T {local wire} 440 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 870 0 0 {name=l67 lab=NBIAS}
-C {lab_pin.sym} 400 930 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS: NMOS off-leakage is 5 nA at ff_hot} 840 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 870 0 0 {name=l69 lab=PBIAS}
-C {lab_pin.sym} 780 900 0 0 {name=l70 lab=PD_B}
-C {lab_pin.sym} 820 930 0 0 {name=l71 lab=NDRAIN}
-C {lab_pin.sym} 820 900 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M23 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 1240 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 870 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 1180 900 0 0 {name=l74 lab=PBIAS}
-C {lab_pin.sym} 1220 930 0 0 {name=l75 lab=IB_GEN0}
-C {lab_pin.sym} 1220 900 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=M24 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 1640 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 870 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 1580 900 0 0 {name=l78 lab=PBIAS}
-C {lab_pin.sym} 1620 930 0 0 {name=l79 lab=IB_GEN1}
-C {lab_pin.sym} 1620 900 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=M25 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 2040 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 870 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 1980 900 0 0 {name=l82 lab=PBIAS}
-C {lab_pin.sym} 2020 930 0 0 {name=l83 lab=IB_GEN2}
-C {lab_pin.sym} 2020 900 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M26 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 40 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} -20 1200 0 0 {name=l86 lab=PBIAS}
-C {lab_pin.sym} 20 1230 0 0 {name=l87 lab=IB_GEN3}
-C {lab_pin.sym} 20 1200 0 0 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M27 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 440 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1170 0 0 {name=l89 lab=VDD}
-C {lab_pin.sym} 380 1200 0 0 {name=l90 lab=PBIAS}
-C {lab_pin.sym} 420 1230 0 0 {name=l91 lab=IB_OTA_A}
-C {lab_pin.sym} 420 1200 0 0 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M28 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 840 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1170 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 780 1200 0 0 {name=l94 lab=PBIAS}
-C {lab_pin.sym} 820 1230 0 0 {name=l95 lab=IB_OTA_B}
-C {lab_pin.sym} 820 1200 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M29 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 1240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1170 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l98 lab=PBIAS}
-C {lab_pin.sym} 1220 1230 0 0 {name=l99 lab=IB_RST_A}
-C {lab_pin.sym} 1220 1200 0 0 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=M30 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 1640 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1170 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 1580 1200 0 0 {name=l102 lab=PBIAS}
-C {lab_pin.sym} 1620 1230 0 0 {name=l103 lab=IB_RST_B}
-C {lab_pin.sym} 1620 1200 0 0 {name=l104 lab=VDD}
+T {Beta-multiplier bias} -720 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -720 -420 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -720 460 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -720 -150 0 0 {name=p3 lab=PD_N}
+C {opin.sym} 1240 -220 0 0 {name=p4 lab=IB_GEN0}
+C {opin.sym} 1420 -220 0 0 {name=p5 lab=IB_GEN1}
+C {opin.sym} 1600 -220 0 0 {name=p6 lab=IB_GEN2}
+C {opin.sym} 1780 -220 0 0 {name=p7 lab=IB_GEN3}
+C {opin.sym} 1960 -220 0 0 {name=p8 lab=IB_OTA_A}
+C {opin.sym} 2140 -220 0 0 {name=p9 lab=IB_OTA_B}
+C {opin.sym} 2320 -220 0 0 {name=p10 lab=IB_RST_A}
+C {opin.sym} 2500 -220 0 0 {name=p11 lab=IB_RST_B}
+N -720 -420 2500 -420 {}
+N -720 460 1080 460 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 1 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit diode, weak inversion} 190 42 0 1 0.2 0.2 {}
+N 200 0 200 30 {}
+N 200 30 200 460 {}
+N 200 -50 260 -50 {}
+N 260 -50 260 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=M2 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8x unit sets dVGS across R} 710 42 0 0 0.2 0.2 {}
+N 700 0 710 0 {}
+N 710 0 710 -40 {}
+N 710 -40 760 -40 {}
+C {lab_pin.sym} 760 -40 2 0 {name=l1 lab=VSS}
+N 700 30 700 60 {}
+N 240 0 320 0 {}
+N 320 0 540 0 {}
+N 540 0 660 0 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 2u, small gate area for settling} 710 -258 0 0 0.2 0.2 {}
+N 700 -300 700 -330 {}
+N 700 -330 700 -420 {}
+N 700 -270 700 -250 {}
+N 700 -250 700 -230 {}
+N 700 -230 700 -190 {}
+N 700 -250 640 -250 {}
+N 640 -250 640 -300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -300 0 1 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches M3, 1:1 loop} 190 -258 0 1 0.2 0.2 {}
+N 200 -300 200 -330 {}
+N 200 -330 200 -420 {}
+N 200 -270 200 -50 {}
+N 200 -50 200 -30 {}
+N 240 -300 640 -300 {}
+N 640 -300 660 -300 {}
+C {sg13g2_pr/rppd.sym} 700 90 0 0 {name=R1 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.4 MOhm total sets 50 nA} 840 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 190 0 0 {name=R2 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {series segment} 840 185 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 290 0 0 {name=R3 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {series segment} 840 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 390 0 0 {name=R4 w=0.5e-6 l=750e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {series segment} 840 385 0 0 0.2 0.2 {}
+N 700 120 700 160 {}
+N 700 220 700 260 {}
+N 700 320 700 360 {}
+N 700 420 700 460 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -300 0 0 {name=M5 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PD_N inverter, long for leakage} -570 -258 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short L leaks least in this kit} -570 42 0 0 0.2 0.2 {}
+N -720 -150 -620 -150 {}
+N -620 -300 -620 -150 {}
+N -620 -150 -620 0 {}
+N -580 -270 -580 -150 {}
+N -580 -150 -580 -30 {}
+N -580 -150 -520 -150 {}
+C {lab_pin.sym} -520 -150 2 0 {name=l2 lab=PD_B}
+N -580 -300 -580 -330 {}
+N -580 -330 -580 -420 {}
+N -580 0 -580 30 {}
+N -580 30 -580 460 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp, L 0.5u limits leakage} 990 -258 0 0 0.2 0.2 {}
+N 940 -300 920 -300 {}
+C {lab_pin.sym} 920 -300 0 0 {name=l3 lab=PD_N}
+N 980 -300 980 -330 {}
+N 980 -330 980 -420 {}
+N 980 -270 980 -230 {}
+N 980 -230 980 -160 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 70 0 0 {name=M8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp, L 0.5u limits leakage} 330 112 0 0 0.2 0.2 {}
+N 280 70 260 70 {}
+C {lab_pin.sym} 260 70 0 0 {name=l4 lab=PD_B}
+N 320 40 320 0 {}
+N 320 70 320 100 {}
+N 320 100 320 460 {}
+T {start-up} -380 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 -50 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds start-up off in power-down} -330 42 0 0 0.2 0.2 {}
+N -380 -50 -400 -50 {}
+C {lab_pin.sym} -400 -50 0 0 {name=l5 lab=PD_B}
+N -340 -50 -340 -20 {}
+N -340 -20 -340 460 {}
+N -340 -80 -120 -80 {}
+N -120 -80 280 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M10 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up, about 25 nA} -110 -258 0 0 0.2 0.2 {}
+N -160 -300 -180 -300 {}
+C {lab_pin.sym} -180 -300 0 0 {name=l6 lab=PD_B}
+N -120 -300 -120 -330 {}
+N -120 -330 -120 -420 {}
+N -120 -270 -120 -210 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -180 0 0 {name=M11 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second half of weak pull-up} -110 -138 0 0 0.2 0.2 {}
+N -160 -180 -180 -180 {}
+C {lab_pin.sym} -180 -180 0 0 {name=l7 lab=PD_B}
+N -120 -180 -110 -180 {}
+N -110 -180 -110 -220 {}
+N -110 -220 -60 -220 {}
+C {lab_pin.sym} -60 -220 2 0 {name=l8 lab=VDD}
+N -120 -150 -120 -80 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -50 0 1 {name=M12 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2x unit overpowers pull-up} -130 8 0 1 0.2 0.2 {}
+N -120 -50 -120 -20 {}
+N -120 -20 -120 460 {}
+N -80 -50 200 -50 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=M13 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {injects only while NBIAS is low} 330 -38 0 0 0.2 0.2 {}
+N 320 -50 320 0 {}
+N 320 -80 330 -80 {}
+N 330 -80 330 -120 {}
+N 330 -120 380 -120 {}
+C {lab_pin.sym} 380 -120 2 0 {name=l9 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -170 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pass blocks leakage in power-down} 330 -262 0 0 0.2 0.2 {}
+N 280 -170 260 -170 {}
+C {lab_pin.sym} 260 -170 0 0 {name=l10 lab=PD_B}
+N 320 -170 330 -170 {}
+N 330 -170 330 -210 {}
+N 330 -210 380 -210 {}
+C {lab_pin.sym} 380 -210 2 0 {name=l11 lab=VDD}
+N 320 -140 320 -110 {}
+N 320 -200 320 -230 {}
+N 320 -230 700 -230 {}
+N 700 -230 980 -230 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 -100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+T {wire to eight output mirrors} 1090 -60 0 0 0.2 0.2 {}
+N 1080 -130 1080 -160 {}
+N 1080 -70 1080 460 {}
+C {sg13g2_pr/cap_cpara.sym} 540 70 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {local wire} 550 110 0 0 0.2 0.2 {}
+N 540 40 540 0 {}
+N 540 100 540 460 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 1 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS: NMOS off-leakage is 5 nA at ff_hot} 710 -118 0 0 0.2 0.2 {}
+N 740 -160 760 -160 {}
+C {lab_pin.sym} 760 -160 2 0 {name=l12 lab=PD_B}
+N 700 -160 690 -160 {}
+N 690 -160 690 -200 {}
+N 690 -200 640 -200 {}
+C {lab_pin.sym} 640 -200 0 0 {name=l13 lab=VDD}
+N 700 -130 700 -30 {}
+T {output mirrors} 1200 -500 0 0 0.3 0.3 {}
+N 980 -160 1080 -160 {}
+N 1080 -160 1200 -160 {}
+N 1200 -160 1380 -160 {}
+N 1380 -160 1560 -160 {}
+N 1560 -160 1740 -160 {}
+N 1740 -160 1920 -160 {}
+N 1920 -160 2100 -160 {}
+N 2100 -160 2280 -160 {}
+N 2280 -160 2460 -160 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -300 0 0 {name=M23 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 1250 -258 0 0 0.2 0.2 {}
+N 1200 -300 1200 -160 {}
+N 1240 -300 1240 -330 {}
+N 1240 -330 1240 -420 {}
+N 1240 -270 1240 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M24 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 1430 -258 0 0 0.2 0.2 {}
+N 1380 -300 1380 -160 {}
+N 1420 -300 1420 -330 {}
+N 1420 -330 1420 -420 {}
+N 1420 -270 1420 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -300 0 0 {name=M25 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 1610 -258 0 0 0.2 0.2 {}
+N 1560 -300 1560 -160 {}
+N 1600 -300 1600 -330 {}
+N 1600 -330 1600 -420 {}
+N 1600 -270 1600 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -300 0 0 {name=M26 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 1790 -258 0 0 0.2 0.2 {}
+N 1740 -300 1740 -160 {}
+N 1780 -300 1780 -330 {}
+N 1780 -330 1780 -420 {}
+N 1780 -270 1780 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -300 0 0 {name=M27 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 1970 -258 0 0 0.2 0.2 {}
+N 1920 -300 1920 -160 {}
+N 1960 -300 1960 -330 {}
+N 1960 -330 1960 -420 {}
+N 1960 -270 1960 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -300 0 0 {name=M28 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 2150 -258 0 0 0.2 0.2 {}
+N 2100 -300 2100 -160 {}
+N 2140 -300 2140 -330 {}
+N 2140 -330 2140 -420 {}
+N 2140 -270 2140 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M29 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 2330 -258 0 0 0.2 0.2 {}
+N 2280 -300 2280 -160 {}
+N 2320 -300 2320 -330 {}
+N 2320 -330 2320 -420 {}
+N 2320 -270 2320 -220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -300 0 0 {name=M30 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x M3 gives 0.1 uA} 2510 -258 0 0 0.2 0.2 {}
+N 2460 -300 2460 -160 {}
+N 2500 -300 2500 -330 {}
+N 2500 -330 2500 -420 {}
+N 2500 -270 2500 -220 {}
