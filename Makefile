@@ -80,3 +80,32 @@ test: tools all venv rtl-test python-test signoff
 
 clean:
 	rm -rf build
+
+# Drawn pair: layout, its schematic netlist for LVS, and its picture
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: gds picture
+
+gds: build/gds/zr_pair.gds
+
+netlist: build/netlist/zr_pair.spice
+
+# Magic leaves out EXTBlock over rppd, so layout/extblock.py adds it to the written GDS
+build/gds/zr_pair.gds: layout/zr_pair.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zr_pair.tcl < /dev/null > build/gds/zr_pair.log 2>&1
+	grep -q '^zr_pair: wrote ' build/gds/zr_pair.log || { tail -20 build/gds/zr_pair.log; rm -f $@; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ $@
+
+# The leaves and the pair in one file, without includes or estimated wire loads, which LVS can't match
+build/netlist/zr_pair.spice: spice/zr_pair.spice build/netlist/zr_swap.spice build/netlist/zr_gm.spice build/netlist/zr_vco.spice
+	{ echo '* ZARIN-RATIO matched channel pair with its leaves'; \
+	  sed -e '/^[Xx][^ ]* .* cparasitic /d' $(filter build/%,$^); \
+	  sed -e '1d' -e '/^\.include/d' $<; } > $@
+
+picture: doc/zr_pair.png
+
+doc/zr_pair.png: build/gds/zr_pair.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
