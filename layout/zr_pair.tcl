@@ -38,9 +38,19 @@ set swap_gate    {0.5 0.13}
 
 # Set track pitch and device spacing
 set track_pitch 0.5
-set ring_pitch 1.0
 set spacing 0.45
 set pitch $track_pitch
+
+# Set the ring floor plan: track pitch, column pitch, pair to load and load to rail distances,
+# tail track distance, mirror pitch, and the track levels under the pairs and under the loads
+set ring_pitch 0.8
+set ring_column 2.5
+set ring_gap 3.8
+set rail_gap 2.08
+set tail_gap 2.6
+set mirror_pitch 3.13
+set hop_offsets {0.32 -0.7 -2.15 -3.0}
+set link_offsets {-0.1 -1.1 -2.3 -3.3}
 
 set top zr_pair
 if {![info exists gdsfile]} { set gdsfile build/gds/zr_pair.gds }
@@ -93,11 +103,13 @@ proc stack {x y} {
 }
 
 # Make one cell for each device size with the kit's generator
-proc device_cell {generator w l nf} {
+proc device_cell {generator w l nf {face up}} {
     global cell_pins
     set cell ${generator}_[string map {. p} ${w}_${l}_${nf}]
+    if {$face eq "down"} { append cell _down }
     if {[info exists cell_pins($cell)]} { return $cell }
-    set params [list w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates [expr {$nf > 1}]]
+    set up [expr {$face eq "up"}]
+    set params [list w $w l $l nf $nf guard 0 topc $up botc [expr {!$up}] viasrc 0 viadrn 0 viagate 0 conn_gates [expr {$nf > 1}]]
     set params [sg13g2::${generator}_check [dict merge [sg13g2::${generator}_defaults] $params]]
     cellname create $cell
     pushstack $cell
@@ -287,25 +299,6 @@ proc rail_tap {row x} {
     via2 $x $y
 }
 
-# Find the left edge of every device of a row, without drawing
-proc place_x {devices x0} {
-    global spacing
-    set x $x0
-    set edges {}
-    foreach entry $devices {
-        set kind [lindex $entry 0]
-        if {$kind eq "gap"} { set x [expr {$x + [lindex $entry 1]}]; continue }
-        if {$kind eq "at"} { set x [expr {max($x, [lindex $entry 1])}]; continue }
-        if {$kind eq "well"} { continue }
-        lassign [lindex $entry 1] w l nf
-        if {$nf eq ""} { set nf 1 }
-        dict set edges $kind $x
-        set x [expr {$x + $nf * ($l + 0.38) + 0.3 + $spacing}]
-    }
-    dict set edges end [expr {$x - $spacing}]
-    return $edges
-}
-
 proc pin_x {pin} { global pins; return [lindex $pins($pin) 0] }
 proc half {size} { return [list [expr {[lindex $size 0] / 2.0}] [lindex $size 1]] }
 
@@ -416,104 +409,393 @@ proc finish {straps} {
 # Draw the rows
 puts "zr_pair: drawing devices"
 load $top -silent
-set y 0.0
 
-# Place ring mirrors: tails and split input diodes, A B B A
-set mirrors [list [list mirror_left $ring_mirror VDD VDD VDD around]]
-set k 0
-foreach {c unit} {a t1 b t1 b t2 a t2 a d b d b d a d a t3 b t3 b t4 a t4} {
-    incr k
-    if {$unit eq "d"} {
-        lappend mirrors [list v${c}_m1_$k [half $ring_mirror] iin_$c iin_$c VDD]
+# Name a ring node, stage 4 being the outputs
+proc node {side k c} {
+    if {$k == 4} { return OUT[string toupper $side]_[string toupper $c] }
+    return $side${k}_$c
+}
+proc other {side} { return [expr {$side eq "n" ? "p" : "n"}] }
+
+# Place a device by its drain contact, and return drain x, source x, gate height and contact half length
+proc put {inst type size x y {face up}} {
+    global top cell_pins
+    lassign $size w l
+    set cell [device_cell [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}] $w $l 1 $face]
+    lassign $cell_pins($cell) drain_x drain_y gate_y
+    load $top
+    getcell $cell child 0 0 parent [snap [expr {$x - $drain_x}]]um [snap [expr {$y - $drain_y}]]um
+    identify $inst
+    return [list $x [expr {$x - 2 * $drain_x}] [expr {$y + $gate_y - $drain_y}] [expr {max($w / 2.0 - 0.07, 0.08)}]]
+}
+
+# Stand a p device on end with its drain towards way (-1 down, 1 up), and return drain y, source y,
+# gate x and contact half length
+proc stand {inst size x y way} {
+    global top cell_pins
+    lassign $size w l
+    set cell [device_cell sg13_lv_pmos $w $l 1]
+    lassign $cell_pins($cell) drain_x drain_y gate_y
+    load $top
+    getcell $cell [expr {$way < 0 ? 270 : 90}] child 0 0 parent [snap [expr {$x - $way * $drain_y}]]um [snap $y]um
+    identify $inst
+    return [list [expr {$y - $way * $drain_x}] [expr {$y + $way * $drain_x}] [expr {$x - $way * ($drain_y - $gate_y)}] [expr {$w / 2.0 - 0.07}]]
+}
+
+# Tie the gate to one contact, or to both, at the gate end of the contacts
+proc tie {contact other gate half y {both 0}} {
+    set outer [expr {$contact < $other ? $contact - 0.13 : $contact + 0.13}]
+    set inner [expr {$both ? $other + ($other > $contact ? 0.13 : -0.13) : ($contact + $other) / 2.0}]
+    set up [expr {$gate > $y ? 1 : -1}]
+    rect m1 $outer [expr {$y + $up * ($half - 0.2)}] $inner [expr {$gate + $up * 0.08}]
+}
+
+# Run a contact to a rail in Metal1
+proc to_rail {x y rail} { rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail }
+
+# Join a contact, anywhere from y1 to y2, to the track of its net
+proc link {band net x y1 y2} {
+    global tracks
+    lassign $tracks($band/$net) y xs
+    set at [expr {min(max($y, min($y1, $y2)), max($y1, $y2))}]
+    via1 $x $at
+    via2 $x $y
+    if {abs($at - $y) > 0.01} { stub $net $x $at $y }
+    if {abs($at - $y) < 0.45} {
+        # Stretch short Metal2 to its minimum area
+        set centre [expr {($at + $y) / 2.0}]
+        rect m2 [expr {$x - 0.1}] [expr {$centre - 0.375}] [expr {$x + 0.1}] [expr {$centre + 0.375}]
+    }
+    set tracks($band/$net) [list $y [concat $xs $x]]
+}
+
+# Stack Via2 and Via3, the Metal3 between them stretched sideways to its minimum area
+proc up_to_m4 {x y {from -0.4}} {
+    via2 $x $y
+    rect m3 [expr {$x + $from}] [expr {$y - 0.1}] [expr {$x + $from + 0.8}] [expr {$y + 0.1}]
+    via3 $x $y
+}
+
+# Stack Via4 on Via3, the Metal4 between them stretched upright to its minimum area
+proc up_to_m5 {x y} {
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Stack Via1 on a gate contact, the Metal2 stretched upright to its minimum area
+proc gate_via {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+}
+
+# Give nets their tracks, one level per entry
+proc assign {band ys entries} {
+    global tracks
+    foreach y $ys entry $entries {
+        foreach net $entry { set tracks($band/$net) [list [snap $y] {}] }
+    }
+}
+
+# Draw a tap rail
+proc tap {type x1 x2 y} {
+    set implant [expr {$type eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
+    rect $implant $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+# Place the power-down devices of a stage-1 node by its column. The n device sits in the band under
+# the pair, on the spine, its source led to the source of the cross-coupled load. The p device stands
+# on end in the pair row gap on the left, its drain tied across to the pair drain. HOLD and RUN leave
+# on Metal5, stacked over the gates, so that they cross the ring tracks rather than run beside them.
+proc power_down {c side x pair_y cross_y cross_source sign} {
+    global ring_pd_n38 ring_pd_n40 ring_pd_p39 ring_pd_p41 ring_column control
+    set band_y [expr {$pair_y - $sign * 2.07}]
+    set cross_end [expr {$cross_y + $sign * 0.63}]
+    set load [expr {$side eq "n" ? "m38" : "m40"}]
+    lassign [put v${c}_$load n [set ring_pd_n[string range $load 1 end]] $x $band_y up] drain source gate half
+    via1 $x [expr {$band_y - $sign * 0.1}]
+    rect m1 [expr {$x - 0.13}] [expr {$band_y - $sign * 0.35}] [expr {$x + 0.13}] [expr {$band_y + $sign * 0.08}]
+    rect m1 [expr {$source - 0.13}] [expr {$band_y - 0.08}] [expr {$cross_source + 0.13}] [expr {$band_y + 0.08}]
+    via1 $cross_source $band_y
+    stub VSS $cross_source $band_y $cross_end
+    via1 $cross_source $cross_end
+    if {$load eq "m38"} {
+        set stack_x [expr {$x + 0.45}]
+        set stack_y [expr {$gate + 0.07}]
+        gate_via $stack_x $stack_y
+        up_to_m4 $stack_x $stack_y -0.8
+        up_to_m5 $stack_x $stack_y
+        dict set control hold_$c [list $stack_x $stack_y [expr {$c eq "a" ? 0.0 : -0.6}]]
     } else {
-        lappend mirrors [list v${c}_$unit $ring_mirror ${unit}_$c iin_$c VDD]
+        tie $source $drain $gate $half $band_y
     }
-}
-lappend mirrors [list mirror_right $ring_mirror VDD VDD VDD around]
-set pitch $ring_pitch
-set y [row mirror p $y $mirrors {iin_a {} iin_b} \
-    {iin_a {t1_a t3_a} {t2_a t4_a} {t1_b t3_b} {t2_b t4_b} iin_b}]
-set pitch $track_pitch
 
-# Name the ring nodes, stage 4 being the outputs
-foreach c {a b} {
-    set C [string toupper $c]
-    set n4_$c OUTN_$C
-    set p4_$c OUTP_$C
-    foreach k {1 2 3} {
-        set n${k}_$c n${k}_$c
-        set p${k}_$c p${k}_$c
-    }
-}
-
-# Place ring loads, stage by stage, A B B A, with stage 4 between stages 2 and 3 to shorten the loop
-set stages {1 2 4 3}
-set loads {}
-foreach c {a b} {
-    lappend loads [list v${c}_m38 $ring_pd_n38 n1_$c hold_$c VSS]
-    lappend loads [list v${c}_m40 $ring_pd_n40 p1_$c VSS VSS aroundR] {gap 0.9}
-}
-lappend loads {gap 0.9} [list load_left $ring_diode VSS VSS VSS aroundL]
-foreach k $stages {
-    # Swap A and B from stage to stage, so that each ring has its n and p devices side by side equally often
-    if {[lsearch $stages $k] % 2 == 0} {
-        set order {a dn b dn b dp a dp b xn a xn a xp b xp}
+    # Stand the p device on end, drain down
+    set pass [expr {$side eq "n" ? "m41" : "m39"}]
+    set pad_x [expr {$x - $ring_column + 1.7}]
+    set pad_y [expr {$pair_y - 0.19}]
+    lassign [stand v${c}_$pass [set ring_pd_p[string range $pass 1 end]] $pad_x $pad_y -1] drain source gate half
+    rect m1 [expr {$pad_x - 0.08}] [expr {$drain - 0.08}] [expr {$x + 0.13}] [expr {$drain + 0.08}]
+    rect m1 [expr {$pad_x - 0.08}] $source [expr {$pad_x + 0.08}] [expr {$source + 0.45}]
+    link tail t1_$c $pad_x [expr {$source + 0.3}] [expr {$source + 0.3}]
+    set post [expr {$x - $ring_column + 0.95}]
+    rect m1 [expr {$post - 0.13}] [expr {$pad_y - 0.08}] $gate [expr {$pad_y + 0.08}]
+    if {$pass eq "m41"} {
+        # Tie the gate to the rail round the left of the device
+        rect m1 [expr {$post - 0.08}] [expr {$pad_y - 0.08}] [expr {$post + 0.08}] [expr {$pair_y + 2.36}]
     } else {
-        set order {b dn a dn a dp b dp a xn b xn b xp a xp}
+        gate_via $post $pad_y
+        up_to_m4 $post $pad_y
+        up_to_m5 $post $pad_y
+        dict set control run_$c [list $post $pad_y [expr {$c eq "a" ? 0.6 : 0.0}]]
     }
-    foreach {c kind} $order {
-        set n [set n${k}_$c]
-        set p [set p${k}_$c]
-        switch $kind {
-            dn { lappend loads [list v${c}_load$k$kind $ring_diode $n $n VSS] }
-            dp { lappend loads [list v${c}_load$k$kind $ring_diode $p $p VSS] }
-            xn { lappend loads [list v${c}_load$k$kind $ring_cross $n $p VSS] }
-            xp { lappend loads [list v${c}_load$k$kind $ring_cross $p $n VSS] }
+}
+
+# Set the ring floor plan. Stages 1 and 2 form the upper half and stages 4 and 3 the lower half,
+# mirrored about the middle, so that every stage hands on to a neighbour. Each half has rows of
+# mirrors, pairs, cross-coupled loads and diode loads, four columns to a stage and a dummy column
+# at each end. In each column the drains of pair, cross-coupled load and diode load are the same
+# node and share one Metal2 spine. The orders keep the stages A B B A, swapped from stage to stage,
+# and put each node of stages 2 and 4 one column beside the pair that it drives in the other half.
+set orders [dict create 1 {a n b n b p a p} 2 {b p a p a n b n} 3 {a n b n b p a p} 4 {b n a n a p b p}]
+set halves {top {1 2} bottom {4 3}}
+set within [dict create top 1 bottom 3]
+proc column {i} { global ring_column; return [expr {8.5 + $i * $ring_column}] }
+set mirror_l [lindex $ring_mirror 1]
+
+# Set heights from the middle line: diode, rail, cross-coupled load and pair contacts, tracks, mirrors
+set rise [dict create diode 3.07]
+dict set rise rail [expr {[dict get $rise diode] + 2.73}]
+dict set rise cross [expr {[dict get $rise rail] + $rail_gap}]
+dict set rise pair [expr {[dict get $rise cross] + $ring_gap}]
+set tail_levels [dict create top {{t1_a t2_a} {t1_b t2_b}} bottom {{t4_a t3_a} {t4_b t3_b}}]
+set mirror_slots [dict create \
+    top {{} {a t1} {b t1} {a d} {b d} {b t2} {a t2} {}} \
+    bottom {{} {a t4} {b t4} {b d} {a d} {b t3} {a t3} {}}]
+dict set rise mirror [expr {[dict get $rise pair] + $tail_gap + [llength [dict get $tail_levels top]] * $ring_pitch \
+    + 0.2 + $mirror_l / 2.0 + 0.19}]
+set middle [expr {-[dict get $rise mirror] - $mirror_l / 2.0 - 1.7}]
+
+# Cross the middle on two Metal4 levels, the order chosen so that no rise meets another crossing
+set jog_y [list [expr {$middle + 0.45}] [expr {$middle - 0.45}]]
+set jog_level [dict create OUTN_A 0 OUTP_B 0 n2_a 0 p2_b 0 OUTN_B 1 OUTP_A 1 n2_b 1 p2_a 1]
+
+set targets [dict create]
+set sources [dict create]
+set control [dict create]
+foreach {half stages} $halves {
+    set sign [expr {$half eq "top" ? 1 : -1}]
+    set face_middle [expr {$sign > 0 ? "down" : "up"}]
+    set face_out [expr {$sign > 0 ? "up" : "down"}]
+    foreach name {pair cross diode rail mirror} { set ${name}_y [expr {$middle + $sign * [dict get $rise $name]}] }
+    set pair_rail [expr {$pair_y + $sign * 2.36}]
+    set mirror_rail [expr {$mirror_y + $sign * ($mirror_l / 2.0 + 1.7)}]
+
+    # Give the nodes handed on within this half their tracks, A nearer the pairs and apart from B
+    set first [dict get $within $half]
+    set ys {}
+    foreach offset $hop_offsets { lappend ys [expr {$pair_y + $sign * $offset}] }
+    assign ring $ys [list [node n $first a] [node p $first a] [node p $first b] [node n $first b]]
+
+    # Give the cross-coupling tracks levels, the outer ring of each stage nearest the gates
+    set ys {}
+    foreach offset $link_offsets { lappend ys [expr {$cross_y + $sign * $offset}] }
+    set entries {{} {} {} {}}
+    foreach k $stages {
+        set outer [lindex [dict get $orders $k] 0]
+        set inner [expr {$outer eq "a" ? "b" : "a"}]
+        foreach {c side} [list $outer n $outer p $inner p $inner n] index {0 1 2 3} {
+            lset entries $index [concat [lindex $entries $index] [node $side $k $c]]
         }
     }
-}
-lappend loads [list load_right $ring_diode VSS VSS VSS around]
-set ring_x [expr {([dict get [place_x $mirrors 0.0] end] - [dict get [place_x $loads 0.0] end]) / 2.0}]
-set load_x [place_x $loads $ring_x]
+    assign link $ys $entries
 
-# Place ring pairs, stage by stage, A B B A, each group centred over its loads
-set pairs {}
-foreach c {a b} {
-    lappend pairs [list v${c}_m39 $ring_pd_p39 p1_$c run_$c t1_$c]
-    lappend pairs [list v${c}_m41 $ring_pd_p41 n1_$c VDD t1_$c aroundR] {gap 0.9}
-}
-lappend pairs {gap 0.9} [list pair_left $ring_pair VDD VDD VDD aroundL]
-set group [expr {4 * ([lindex $ring_pair 1] + 0.68) + 3 * $spacing}]
-foreach k $stages {
-    set edges {}
-    foreach c {a b} { foreach kind {dn dp xn xp} { lappend edges [dict get $load_x v${c}_load$k$kind] } }
-    set first [tcl::mathfunc::min {*}$edges]
-    set width [expr {[tcl::mathfunc::max {*}$edges] + [lindex $ring_cross 1] + 0.68 - $first}]
-    lappend pairs [list at [expr {$first + ($width - $group) / 2.0}]]
-    set previous [expr {$k == 1 ? 4 : $k - 1}]
-    set order [expr {[lsearch $stages $k] % 2 == 0 ? {a n b n b p a p} : {b n a n a p b p}}]
-    foreach {c side} $order {
-        if {$k == 1} {
-            set gate [set ${side}4_$c]
-        } else {
-            set gate [set [expr {$side eq "n" ? "p" : "n"}]${previous}_$c]
+    # Give the tails and mirror gates their tracks
+    set ys {}
+    set entries [dict get $tail_levels $half]
+    for {set i 0} {$i < [llength $entries]} {incr i} { lappend ys [expr {$pair_y + $sign * ($tail_gap + $i * $ring_pitch)}] }
+    assign tail $ys $entries
+    foreach c {a b} step {2 -2} { assign mirror$half [expr {$mirror_y + $sign * $step}] iin_$c }
+
+    # Place ring mirrors on end, tails over their stages, A B B A mirrored in the other half, a dummy at each end
+    set slots [dict get $mirror_slots $half]
+    set reach [expr {$mirror_l / 2.0 - 0.3}]
+    set slot 0
+    foreach entry $slots {
+        lassign $entry c unit
+        set x [snap [expr {([column 0] + [column 9]) / 2.0 + ($slot - ([llength $slots] - 1) / 2.0) * $mirror_pitch}]]
+        set size [expr {$unit eq "d" ? [half $ring_mirror] : $ring_mirror}]
+        set name [expr {$c eq "" ? "mirror_$half$slot" : ($unit eq "d" ? "v${c}_m1_$half" : "v${c}_$unit")}]
+        lassign [stand $name $size $x $mirror_y [expr {-$sign}]] drain source gate half_length
+        if {$c ne ""} { link mirror$half iin_$c $gate [expr {$mirror_y - $reach}] [expr {$mirror_y + $reach}] }
+        if {$unit ne "" && $unit ne "d"} {
+            # Join the drain midway between the tail joins of pairs (0.51) and power-down devices (1.7)
+            set shift $ring_column
+            foreach offset [list 1.105 [expr {1.105 - $ring_column / 2.0}]] {
+                set try [expr {$offset - fmod($x - [column 0] + 10 * $ring_column, $ring_column)}]
+                if {$try < -$ring_column / 2.0} { set try [expr {$try + $ring_column}] }
+                if {abs($try) < abs($shift)} { set shift $try }
+            }
+            link tail ${unit}_$c [expr {$x + $shift}] $drain $drain
         }
-        lappend pairs [list v${c}_pair$k$side $ring_pair [set $side${k}_$c] $gate t${k}_$c]
+
+        # Tie the gate round the corner to the drain of an input diode, and to both ends of a dummy
+        set corners [expr {$c eq "" ? {source drain} : ($unit eq "d" ? {drain} : {})}]
+        set edge [expr {$x + ($gate < $x ? -1 : 1) * ($half_length - 0.2)}]
+        foreach end $corners {
+            set strip [set $end]
+            set way [expr {$strip > $mirror_y ? 1 : -1}]
+            rect m1 [expr {$gate - 0.08 * ($gate < $x ? 1 : -1)}] [expr {$mirror_y + $way * ($mirror_l / 2.0 - 0.3)}] \
+                $edge [expr {$strip + $way * 0.13}]
+        }
+        to_rail $x $source $mirror_rail
+        if {$slot == 0} { set mirror_left [expr {$x - 1.8}] }
+        set mirror_right [expr {$x + 1.8}]
+        incr slot
+    }
+    tap n $mirror_left $mirror_right $mirror_rail
+
+    # Place the dummy columns
+    foreach i {0 9} {
+        set x [column $i]
+        foreach {name type size y face rail} [list pair p $ring_pair $pair_y $face_middle $pair_rail \
+            cross n $ring_cross $cross_y $face_out $rail_y diode n $ring_diode $diode_y $face_middle $rail_y] {
+            lassign [put ring_${name}_$half$i $type $size $x $y $face] drain source gate half_length
+            tie $drain $source $gate $half_length $y 1
+            foreach contact [list $drain $source] { to_rail $contact $y $rail }
+        }
+    }
+
+    # Place the stages
+    foreach k $stages block {0 1} {
+        set order [dict get $orders $k]
+        set previous [expr {$k == 1 ? 4 : $k - 1}]
+        for {set i 0} {$i < 4} {incr i} {
+            set x [column [expr {4 * $block + $i + 1}]]
+            lassign [lrange $order [expr {2 * $i}] [expr {2 * $i + 1}]] c side
+            set net [node $side $k $c]
+            set gate_net [expr {$k == 1 ? [node $side 4 $c] : [node [other $side] $previous $c]}]
+
+            # Pair, its gate led out one Metal2 pitch beyond the source
+            lassign [put v${c}_pair$k$side p $ring_pair $x $pair_y $face_middle] drain source gate half_length
+            set pair_end [expr {$pair_y - $sign * ($half_length - 0.15)}]
+            set gate_x [expr {$source + 0.41}]
+            set gate_y [expr {$gate - $sign * 0.07}]
+            rect m1 [expr {($drain + $source) / 2.0 - 0.13}] [expr {$gate - 0.08}] [expr {$gate_x + 0.13}] [expr {$gate + 0.08}]
+            set tail_end [expr {$pair_y + $sign * ($half_length - 0.15)}]
+            link tail t${k}_$c $source $tail_end $tail_end
+            if {[dict get $within $half] == $previous} {
+                link ring $gate_net $gate_x $gate_y $gate_y
+            } else {
+                dict set targets $gate_net [list $gate_x $gate_y]
+            }
+
+            # Cross-coupled load, drain on this node and gate on the other node of the ring
+            lassign [put v${c}_load$k${side}x n $ring_cross $x $cross_y $face_out] drain cross_source cross_gate half_length
+            set cross_range [list [expr {$cross_y - $half_length + 0.15}] [expr {$cross_y + $half_length - 0.15}]]
+            set link_y [expr {$cross_gate + $sign * 0.07}]
+            link link [node [other $side] $k $c] [expr {$cross_source - 0.48}] $link_y $link_y
+            to_rail $cross_source $cross_y $rail_y
+
+            # Diode load
+            lassign [put v${c}_load$k${side}d n $ring_diode $x $diode_y $face_middle] drain source diode_gate half_length
+            tie $drain $source $diode_gate $half_length $diode_y
+            to_rail $source $diode_y $rail_y
+            set diode_end [expr {$diode_y + $sign * ($half_length - 0.15)}]
+
+            # Run the spine from the pair drain, or its track over the pair, to the diode drain or on to the middle
+            set link_level [lindex $tracks(link/$net) 0]
+            set ends [list $pair_end $diode_end $link_level]
+            if {[info exists tracks(ring/$net)]} { lappend ends [lindex $tracks(ring/$net) 0] }
+            if {[dict exists $jog_level $net]} {
+                set jog [lindex $jog_y [dict get $jog_level $net]]
+                lappend ends $jog
+                dict set sources $net [list $x $jog]
+            }
+            stub $net $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+            set cross_at [expr {min(max($link_level, [lindex $cross_range 0]), [lindex $cross_range 1])}]
+            foreach contact [list $pair_end $diode_end $cross_at] { via1 $x $contact }
+            foreach band {ring link} {
+                if {![info exists tracks($band/$net)]} { continue }
+                lassign $tracks($band/$net) level xs
+                via2 $x $level
+                set tracks($band/$net) [list $level [concat $xs $x]]
+            }
+            if {$k == 4} { set port_spot($net) [list $x $cross_y] }
+            if {$k == 1} { power_down $c $side $x $pair_y $cross_y $cross_source $sign }
+        }
+    }
+
+    # Draw the rails, taps and the well over mirrors and pairs
+    set left [expr {[column 0] - 0.9}]
+    set right [expr {[column 9] + 3.0}]
+    tap n $left [expr {[column 9] + 1.0}] $pair_rail
+    tap p $left $right $rail_y
+    rect nwell [expr {min($left, $mirror_left) - 1.25}] [expr {$pair_y - $sign * 1.31}] \
+        [expr {max($right, $mirror_right) + 1.25}] [expr {$mirror_rail + $sign * 0.55}]
+    set levels(mirror_$half) [dict create rail $mirror_rail end $mirror_right wells [list [list VDD $mirror_left $mirror_right]]]
+    set levels(pairs_$half) [dict create rail $pair_rail end $right wells [list [list VDD $left $right]]]
+    set levels(loads_$half) [dict create rail $rail_y end $right wells [list [list VSS $left $right]]]
+}
+set y [expr {$mirror_rail - 0.9}]
+
+# Take HOLD and RUN from their power-down devices on Metal5 to their risers left of the rows
+set riser_x [dict create hold_a -1.6 run_a -2.2 run_b -2.8 hold_b -3.4]
+dict for {net stack} $control {
+    lassign $stack stack_x stack_y step
+    set level [expr {$stack_y + $step}]
+    set left [dict get $riser_x $net]
+    rect m5 [expr {$stack_x - 0.1}] [expr {min($stack_y, $level) - 0.1}] [expr {$stack_x + 0.1}] [expr {max($stack_y, $level) + 0.1}]
+    hwire m5 $level $left $stack_x
+    up_to_m5 $left $level
+    set tracks(pd/$net) [list $level [list $left]]
+}
+
+# Hand stages 2 and 4 on to the other half: up from the spine to Metal4 in the middle, across, and on to the pair gate
+dict for {net source} $sources {
+    lassign $source x1 y1
+    lassign [dict get $targets $net] x2 y2
+    up_to_m4 $x1 $y1
+    set way [expr {$x2 > $x1 ? 0.1 : -0.1}]
+    hwire m4 $y1 $x1 [expr {$x2 + $way}]
+    vwire m4 $x2 [expr {$y1 + ($y2 > $y1 ? -0.1 : 0.1)}] $y2
+    gate_via $x2 $y2
+    up_to_m4 $x2 $y2 0.0
+}
+
+# Lengthen the cross-coupling track of each inner-ring node, at the outer end of its stage, by half
+# of what the outer ring has more. This balances the two rings node by node in the extraction, because
+# the inner ring already lies on the farther levels.
+set centre [expr {([column 0] + [column 9]) / 2.0}]
+foreach k {1 2 3 4} {
+    foreach side {n p} {
+        set spans {}
+        foreach c {a b} {
+            set xs [lindex $tracks(link/[node $side $k $c]) 1]
+            lappend spans [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        }
+        set extra [expr {[lindex $spans 0] - [lindex $spans 1]}]
+        set net [node $side $k [expr {$extra > 0 ? "b" : "a"}]]
+        lassign $tracks(link/$net) level xs
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        set end [expr {($low + $high) / 2.0 < $centre ? $low - 0.5 * abs($extra) : $high + 0.5 * abs($extra)}]
+        set tracks(link/$net) [list $level [concat $xs $end]]
     }
 }
-lappend pairs [list pair_right $ring_pair VDD VDD VDD around]
 
-# Keep the tracks of the two rings apart and wider spaced, against coupling, and take turns
-# nearest the row, so that both rings get the same length of wire
-set pitch $ring_pitch
-set y [row pairs p $y $pairs \
-    {OUTN_A {n1_a n3_a} {n2_a run_a} OUTP_A {p1_a p3_a} p2_a {} \
-     OUTN_B {n1_b n3_b} {n2_b run_b} OUTP_B {p1_b p3_b} p2_b} \
-    {{p1_b p2_b p3_b OUTP_B} {n1_b n2_b n3_b OUTN_B} {t1_b t2_b t3_b t4_b} \
-     {t1_a t2_a t3_a t4_a} {p1_a p2_a p3_a OUTP_A} {n1_a n2_a n3_a OUTN_A}} [expr {[dict get $load_x va_load1dn] - 12.0}]]
-set y [row loads n $y $loads \
-    {{n1_b n2_b n3_b OUTN_B} {p1_b p2_b p3_b OUTP_B} hold_b hold_a {n1_a n2_a n3_a OUTN_A} {p1_a p2_a p3_a OUTP_A}} \
-    {{p1_a p2_a p3_a OUTP_A} {n1_a n2_a n3_a OUTN_A} {} {p1_b p2_b p3_b OUTP_B} {n1_b n2_b n3_b OUTN_B}} $ring_x]
+# Make each tail track of ring A as long as its twin of ring B
+foreach key [array names tracks tail/*_a] {
+    set twin [string range $key 0 end-1]b
+    lassign $tracks($key) level xs
+    lassign $tracks($twin) level_twin xs_twin
+    set ends [list [tcl::mathfunc::min {*}$xs {*}$xs_twin] [tcl::mathfunc::max {*}$xs {*}$xs_twin]]
+    set tracks($key) [list $level [concat $xs $ends]]
+    set tracks($twin) [list $level_twin [concat $xs_twin $ends]]
+}
 set pitch $track_pitch
 
 # Keep a channel for the capacitor and resistor nets
@@ -605,17 +887,6 @@ foreach c {a b} {
         [list v${c}_m33 $ring_hold holds_$c PD_N VSS]] {PD_N} [list hold_$c holds_$c]]
 }
 set rows_bottom $y
-
-# Join ring stages inside their own load group, on the side of the stage that they drive
-foreach k {1 2 3 4} {
-    set driven [expr {$k % 4 + 1}]
-    set near [expr {[lsearch $stages $driven] > [lsearch $stages $k] ? "x" : "d"}]
-    foreach c {a b} {
-        riser [set n${k}_$c] [pin_x v${c}_load$k${near}n.G]
-        riser [set p${k}_$c] [pin_x v${c}_load$k${near}p.G]
-        riser t${k}_$c [pin_x v${c}_pair$k[expr {$c eq "a" ? "n.D0" : "p.S1"}]]
-    }
-}
 
 # Join ring nets to the power-down rows, left of the rows
 set x -1.0
@@ -787,16 +1058,19 @@ if {$errors > 0} { error "zr_pair: $errors spacing problems between nets" }
 vwire m4 $vss_x [expr {min($rows_bottom, [lindex $bank_range 0])}] $caps_top 2.0
 vwire m4 $vdd_x $rows_bottom 0.0 2.0
 
-# Label the ports on Metal4
-proc port_label {net x y} {
+# Label the ports on their metal
+proc port_label {net x y {layer m4}} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $net c m4
+    label $net c $layer
     port make
 }
 port_label VDD $vdd_x -0.2
 port_label VSS $vss_x -0.2
-foreach net {PD_N SWAP VPTAT VREF IB_A IB_B OUTP_A OUTN_A OUTP_B OUTN_B} {
+foreach net {PD_N SWAP VPTAT VREF IB_A IB_B} {
     port_label $net {*}$port_spot($net)
+}
+foreach net {OUTP_A OUTN_A OUTP_B OUTN_B} {
+    port_label $net {*}$port_spot($net) m2
 }
 
 # Write the GDS
