@@ -12,11 +12,13 @@ RTL := rtl/zr_ctrl.sv rtl/zr_sync.sv rtl/zr_reset_sync.sv rtl/zr_clock_mux.sv rt
        rtl/zr_ripple.sv rtl/zr_toggle.sv
 VENV := build/venv
 CONFIG := signoff/zarin_ratio.toml
-TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3
+CONFIGS := signoff/zr_pair.toml $(CONFIG)
+JOBS ?= $(shell nproc)
+TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3 magic
 
-.PHONY: all netlist cosim venv tools rtl-test python-test words sim signoff pending test clean
+.PHONY: all netlist cosim venv tools rtl-test python-test words sim signoff pending test clean crossings locking
 
-all: netlist cosim
+all: netlist cosim gds
 
 netlist: $(NETLISTS)
 
@@ -71,10 +73,23 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# print the pending list whatever the verdict, then pass the verdict on
+# print the pending list whatever the verdicts, then fail if either configuration failed
 signoff: all venv
-	status=0; PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+	    PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=$$?; \
+	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# each block's shortest bench once at the crossing corners, outside CI
+CROSSINGS := x_ss_cold_bcs,x_ff_hot_low,x_ff_hot_wcs,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
+crossings: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/crossings.toml startup gen loop channel conversion \
+	    --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the extracted pair near equal ring frequencies behind a supply resistance, outside CI
+locking: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/locking.toml locking --corner ff_hot \
+	    --at vref_in=0.2777 --at vptat_in=0.2309,0.2538,0.2680,0.2728,0.2753,0.2777 --at rsup_ohm=0,20 -j $(JOBS) --out build/locking
 
 test: tools all venv rtl-test python-test signoff
 
@@ -82,7 +97,6 @@ clean:
 	rm -rf build
 
 # Drawn pair: layout, its schematic netlist for LVS, and its picture
-PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: gds picture
@@ -92,12 +106,12 @@ gds: build/gds/zr_pair.gds
 netlist: build/netlist/zr_pair.spice
 
 # Magic leaves out EXTBlock over rppd, so layout/extblock.py adds it to the written GDS
-build/gds/zr_pair.gds: layout/zr_pair.tcl layout/extblock.py
+build/gds/zr_pair.gds: layout/zr_pair.tcl layout/extblock.py $(VENV)/installed
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zr_pair.tcl < /dev/null > build/gds/zr_pair.log 2>&1
 	grep -q '^zr_pair: wrote ' build/gds/zr_pair.log || { tail -20 build/gds/zr_pair.log; rm -f $@; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@ $@
+	$(VENV)/bin/python layout/extblock.py $@ $@
 
 # The leaves and the pair in one file, without includes or estimated wire loads, which LVS can't match
 build/netlist/zr_pair.spice: spice/zr_pair.spice build/netlist/zr_swap.spice build/netlist/zr_gm.spice build/netlist/zr_vco.spice
@@ -108,4 +122,4 @@ build/netlist/zr_pair.spice: spice/zr_pair.spice build/netlist/zr_swap.spice bui
 picture: doc/zr_pair.png
 
 doc/zr_pair.png: build/gds/zr_pair.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	$(VENV)/bin/python layout/picture.py $< $@

@@ -12,11 +12,10 @@ REN en_source en_in 10k
 XBUF pd_n en_in vdd 0 sg13g2_buf_1
 
 * bias, unused outputs into diode loads
-XBIAS vdd 0 pd_n ib0 ib1 ib2 ib3 ib_ota ib_spare ib_rst ib_rst_spare zr_bias
+XBIAS vdd 0 pd_n ib0 ib1 ib2 ib_ota ib_spare ib_rst ib_rst_spare zr_bias
 XD0 ib0 ib0 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XD1 ib1 ib1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XD2 ib2 ib2 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-XD3 ib3 ib3 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XD4 ib_spare ib_spare 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XD5 ib_rst_spare ib_rst_spare 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
@@ -33,7 +32,7 @@ XRST vdd 0 pd_n ib_rst outp outn clk zr_restore
 XLOAD clk_out clk vdd 0 sg13g2_buf_1
 
 .control
-save clk i(VSENSE) xgm.fb
+save clk vdd i(VSENSE) xgm.fb
 let inputs = vector(6)
 let inputs[0] = 0.15
 let inputs[1] = 0.18
@@ -55,6 +54,17 @@ foreach label 150 180 210 240 270 300
   meas tran cycles20 trig v(clk) val=0.5 rise=1 td=7.5u targ v(clk) val=0.5 rise=21 td=7.5u
   meas tran iring avg i(VSENSE) from=7.5u to=12u
   meas tran vfb avg v(xgm.fb) from=7.5u to=12u
+  meas tran clk_low min v(clk) from=7.5u to=12u
+  meas tran clk_high max v(clk) from=7.5u to=12u
+  meas tran t_rise when v(clk)=0.5 rise=2 td=7.5u
+  meas tran t_fall when v(clk)=0.5 fall=1 td=$&t_rise
+  meas tran t_next when v(clk)=0.5 rise=1 td=$&t_fall
+  let duty = (t_fall - t_rise)/(t_next - t_rise)
+  let low_pct = 100*clk_low/v(vdd)[0]
+  let high_pct = 100*clk_high/v(vdd)[0]
+  echo "restorer_low_pct_$label = $&low_pct"
+  echo "restorer_high_pct_$label = $&high_pct"
+  echo "duty_$label = $&duty"
   let f_mhz = 20/cycles20/1e6
   let i_ua = iring*1e6
   let r_kohm = vfb/iring/1e3

@@ -13,18 +13,17 @@ RSRC VDDL PDIN 10k
 XBUF PDN PDIN VDDL 0 sg13g2_buf_1
 
 * bias block, generator inputs sensed
-XBIAS VDDB 0 PDN G0 G1 G2 G3 OA OB RA RB zr_bias
+XBIAS VDDB 0 PDN G0 G1 G2 OA OB RA RB zr_bias
 VS0 G0 IB0 0
 VS1 G1 IB1 0
 VS2 G2 IB2 0
-VS3 G3 IB3 0
 XDOA OA OA 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDOB OB OB 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDRA RA RA 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDRB RB RB 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
 * generator under test
-XGEN VDDG 0 PDN IB0 IB1 IB2 IB3 VPTAT VREF zr_gen
+XGEN VDDG 0 PDN IB0 IB1 IB2 VPTAT VREF zr_gen
 
 * OTA input gates behind the swap switch
 XLP VDDG VPTAT VDDG VDDG sg13_lv_pmos w=2u l=1u ng=1 m=1
@@ -46,7 +45,7 @@ op
 let vptat_27 = v(vptat)
 let vref_27 = v(vref)
 let ratio_27 = v(vptat)/v(vref)
-let idd_ua = 1e6*(-i(vddg) + i(vs0) + i(vs1) + i(vs2) + i(vs3))
+let idd_ua = 1e6*(-i(vddg) + i(vs0) + i(vs1) + i(vs2))
 print vptat_27 vref_27 ratio_27 idd_ua
 set vr_27 = "$&vref_27"
 

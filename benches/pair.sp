@@ -25,11 +25,10 @@ RSW swap_source swap_in 10k
 XBUF_SW swap swap_in vdda 0 sg13g2_buf_1
 
 * bias of both transconductors and restorers
-XBIAS vdda 0 pd_n ib_gen0 ib_gen1 ib_gen2 ib_gen3 ib_ota_a ib_ota_b ib_rst_a ib_rst_b zr_bias
+XBIAS vdda 0 pd_n ib_gen0 ib_gen1 ib_gen2 ib_ota_a ib_ota_b ib_rst_a ib_rst_b zr_bias
 XD0 ib_gen0 ib_gen0 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XD1 ib_gen1 ib_gen1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XD2 ib_gen2 ib_gen2 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-XD3 ib_gen3 ib_gen3 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
 * conversion gain, read back in the control section
 VGAIN word_gain_node 0 {word_gain}

@@ -1,27 +1,51 @@
-ZARIN-RATIO power-down: analog supply current with EN low
-.include ../spice/zr_macro.spice
-.include sg13g2_stdcell.spice
-
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
-
-* EN held low, RST_N pulsed to reset the control
-VEN en_source 0 0
-REN en_source en 10k
-VRST rst_source 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0 1u 0 1.001u {vdd})
-RRST rst_source rst_n 10k
-VWIN win_source 0 0
-RWIN win_source win 10k
-
-xm vdda vddd 0 en rst_n win busy done code_win code12 code11 code10 code9 code8 code7 code6 code5 code4
-+ code3 code2 code1 code0 zr_macro
+ZARIN-RATIO power-down: analog supply current with EN low, after a reset and after a conversion
+.include macro.inc
 
 .control
-save i(VDDA) xm.pd_n
-tran 10n 10u
-meas tran idd_avg avg i(VDDA) from=5u to=10u
+* keep the default truncation-error control, which XSPICE would lower to 1
+set xtrtol=7
+save i(VDDA) xm.pd_n busy xm.swap xm.clk_b
+
+* EN low after the reset until 10 us, then high until the control swaps the channels
+let supply = @VDDA[dc]
+let half = supply/2
+alter @VEN[pwl] = [ 0 0 10u 0 10.001u $&supply ]
+stop when v(xm.swap) > $&half
+tran 10n 80u
+
+* case 1: reset with EN never raised
+echo "powerdown: case 1, after a reset with EN low"
+meas tran idd_reset avg i(VDDA) from=5u to=10u
 meas tran pd_n_max max v(xm.pd_n) from=5u to=10u
-let idd_na = -idd_avg*1e9
+let idd_na = -idd_reset*1e9
+echo "idd_na = $&idd_na"
+
+* Drop EN in the middle of the window, 16 REF periods into the swap gap. Channel B
+* carried V_REF before the swap, so its last periods give the REF period.
+meas tran t_swap when v(xm.swap)=$&half rise=1
+let lookback = t_swap - 1.5e-6
+meas tran ref_periods trig v(xm.clk_b) val=0.5 rise=1 td=$&lookback targ v(xm.clk_b) val=0.5 rise=3 td=$&lookback
+let t_fall = t_swap + 8*ref_periods
+let t_fall_end = t_fall + 1e-9
+let t_settled = t_fall + 5e-6
+let t_end = t_fall + 10e-6
+alter @VEN[pwl] = [ 0 0 10u 0 10.001u $&supply $&t_fall $&supply $&t_fall_end 0 ]
+delete all
+stop when time > $&t_end
+resume
+
+* case 2: EN dropped in a conversion window
+echo "powerdown: case 2, EN dropped in the swap gap of a window"
+meas tran busy_at_fall find v(busy) at=$&t_fall
+if busy_at_fall lt half
+  echo "Error: EN did not fall inside a conversion window"
+end
+if time[length(time) - 1] lt t_end
+  echo "Error: the run ended before the power-down current was measured"
+end
+meas tran idd_window avg i(VDDA) from=$&t_settled to=$&t_end
+meas tran pd_n_after max v(xm.pd_n) from=$&t_settled to=$&t_end
+let idd_na = -idd_window*1e9
 echo "idd_na = $&idd_na"
 .endc
 .end

@@ -1,30 +1,11 @@
 ZARIN-RATIO span: 8-bit conversions of the whole macro at -20, 27 and 85 C
-.include ../spice/zr_macro.spice
-.include sg13g2_stdcell.spice
-
-* supplies
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
-
-* pins through their source resistance, EN rising at 2 us
-VEN en_source 0 PWL(0 0 2u 0 2.001u {vdd})
-REN en_source en 10k
-VRST rst_source 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0 1u 0 1.001u {vdd})
-RRST rst_source rst_n 10k
-VWIN win_source 0 0
-RWIN win_source win 10k
-
-xm vdda vddd 0 en rst_n win busy done code_win code12 code11 code10 code9 code8 code7 code6 code5 code4
-+ code3 code2 code1 code0 zr_macro
-
-* DONE seen 20 ns late, once CODE has settled
-RDONE done done_late 20k
-CDONE done_late 0 1p
+.include macro.inc
 
 .control
-save done_late busy code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ i(VDDA) xm.vptat xm.vref xm.clk_a xm.clk_b xm.xanalog.ring_p_a xm.xanalog.ring_n_a
-+ xm.xanalog.ring_p_b xm.xanalog.ring_n_b
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once it holds an A device, which
+* triples the run time. Restore 7 and tighten reltol below instead, which left every
+* code at the three corners as it was with trtol 1.
+set xtrtol=7
 
 let temps = vector(3)
 let temps[0] = -20
@@ -41,34 +22,22 @@ foreach label m20 27 85
   reset
   option temp=$&t
 
-  * Loosen reltol for these long runs to save CPU time. The code comes from
-  * counts, and at tt it moved by one count (178 to 179) against reltol=1e-4.
-  option reltol=1e-3
+  * name the saved nodes again, since delete all drops them with the stop
+  save done_late busy code_value i(VDDA) xm.vptat xm.vref xm.clk_a xm.clk_b xm.xanalog.ring_p_a
+  + xm.xanalog.ring_n_a xm.xanalog.ring_p_b xm.xanalog.ring_n_b
+
+  * With trtol 7 alone, reltol=1e-3 moved the code at ss_cold, -20 C by one count
+  option reltol=5e-4
 
   * stop on DONE, or at 80 us, which then fails the run
   stop when v(done_late) > 0.5
   tran 2n 80u
-  let vdd_level = v(vdda)[0]
   meas tran t_done when v(done_late)=0.5 rise=1
   meas tran t_busy when v(busy)=0.5 rise=1
 
   * read CODE at the stop
-  let last = length(time) - 1
-  let c = 0
-  let c = c + (v(code0)[last] gt 0.5)
-  let c = c + 2*(v(code1)[last] gt 0.5)
-  let c = c + 4*(v(code2)[last] gt 0.5)
-  let c = c + 8*(v(code3)[last] gt 0.5)
-  let c = c + 16*(v(code4)[last] gt 0.5)
-  let c = c + 32*(v(code5)[last] gt 0.5)
-  let c = c + 64*(v(code6)[last] gt 0.5)
-  let c = c + 128*(v(code7)[last] gt 0.5)
-  let c = c + 256*(v(code8)[last] gt 0.5)
-  let c = c + 512*(v(code9)[last] gt 0.5)
-  let c = c + 1024*(v(code10)[last] gt 0.5)
-  let c = c + 2048*(v(code11)[last] gt 0.5)
-  let c = c + 4096*(v(code12)[last] gt 0.5)
-  echo "code_$label = $&c"
+  let code = v(code_value)[length(time) - 1]
+  echo "code_$label = $&code"
 
   * generator outputs during the window
   meas tran vptat_$label avg v(xm.vptat) from=$&t_busy to=$&t_done
@@ -100,9 +69,9 @@ foreach label m20 27 85
   end
 
   * keep the code where the next run cannot destroy it
-  set code_value = $&c
+  set code_number = $&code
   setplot const
-  let codes[k] = $code_value
+  let codes[k] = $code_number
   let k = k + 1
 end
 

@@ -1,17 +1,52 @@
 ZARIN-RATIO spread: untrimmed reading at 27 C from ring periods in both swap states
 .include analog.inc
 
+* Start from the operating point with PD_N high and ring A's and ring B's first output
+* held low, so that both rings start unbalanced and the wake-up is not simulated
+.ic v(xa.ring_p_a)=0 v(xa.ring_p_b)=0
+
 .control
-save clk_a clk_b word_gain_node word_offset_node
-tran 10n 25u
-let gain = v(word_gain_node)[0]
-let offset = v(word_offset_node)[0]
+save clk_a clk_b swap word_gain_node word_offset_node
+let supply = @VDDA[dc]
+alter @VEN[pwl] = [ 0 $&supply 1 $&supply ]
+alter @VSW[pwl] = [ 0 0 1 0 ]
+
+* size the run from the first periods, or stop at 20 us, which then fails the run
+stop when time > 1.5u
+tran 10n 20u
+meas tran third_a when v(clk_a)=0.5 rise=3
+meas tran third_b when v(clk_b)=0.5 rise=3
+meas tran fifth_a when v(clk_a)=0.5 rise=5
+meas tran fifth_b when v(clk_b)=0.5 rise=5
+let slowest = (fifth_a - third_a)/2
+if fifth_b - third_b gt fifth_a - third_a
+  let slowest = (fifth_b - third_b)/2
+end
+
+* swap after 30 cycles of the slower ring, measure again 8 of its cycles later
+let t_swap = third_a + 31*slowest
+if third_b gt third_a
+  let t_swap = third_b + 31*slowest
+end
+let t_swap_end = t_swap + 1e-9
+let t_second = t_swap + 8*slowest
+let t_end = t_second + 32*slowest
+alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $&supply ]
+delete all
+stop when time > $&t_end
+resume
 
 * periods over 30 cycles before and after the swap
-meas tran period_a0 trig v(clk_a) val=0.5 rise=1 td=9u targ v(clk_a) val=0.5 rise=31 td=9u
-meas tran period_b0 trig v(clk_b) val=0.5 rise=1 td=9u targ v(clk_b) val=0.5 rise=31 td=9u
-meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=18u targ v(clk_a) val=0.5 rise=31 td=18u
-meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=18u targ v(clk_b) val=0.5 rise=31 td=18u
+let gain = v(word_gain_node)[0]
+let offset = v(word_offset_node)[0]
+meas tran period_a0 trig v(clk_a) val=0.5 rise=3 targ v(clk_a) val=0.5 rise=33
+meas tran period_b0 trig v(clk_b) val=0.5 rise=3 targ v(clk_b) val=0.5 rise=33
+meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=$&t_second targ v(clk_a) val=0.5 rise=31 td=$&t_second
+meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=$&t_second targ v(clk_b) val=0.5 rise=31 td=$&t_second
+meas tran swap_seen when v(swap)=0.5 rise=1
+if swap_seen lt third_a + period_a0 or swap_seen lt third_b + period_b0
+  echo "Error: the channels swapped inside the first measurement"
+end
 
 * reading with and without the swap
 let ratio_unswapped = period_b0/period_a0

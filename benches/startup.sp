@@ -5,12 +5,11 @@ zr_bias start-up after a supply ramp and after a PD_N edge
 
 * ramp the supply with PD_N tied high
 VRAMP VDDR 0 PWL(0 0 0.2u 0 1.2u {vdd})
-XRAMP VDDR 0 VDDR RA0 RA1 RA2 RA3 RA4 RA5 RA6 RA7 zr_bias
+XRAMP VDDR 0 VDDR RA0 RA1 RA2 RA4 RA5 RA6 RA7 zr_bias
 VSENSEA RA0 DA0 0
 XDA0 DA0 DA0 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDA1 RA1 RA1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDA2 RA2 RA2 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-XDA3 RA3 RA3 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDA4 RA4 RA4 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDA5 RA5 RA5 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDA6 RA6 RA6 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
@@ -18,7 +17,6 @@ XDA7 RA7 RA7 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XWA0 DA0 0 cparasitic C=20f
 XWA1 RA1 0 cparasitic C=20f
 XWA2 RA2 0 cparasitic C=20f
-XWA3 RA3 0 cparasitic C=20f
 XWA4 RA4 0 cparasitic C=20f
 XWA5 RA5 0 cparasitic C=20f
 XWA6 RA6 0 cparasitic C=20f
@@ -29,12 +27,11 @@ VDD VDD 0 {vdd}
 VPULSE PDSRC 0 PULSE(0 {vdd} 1u 1n 1n 100u 200u)
 RSRC PDSRC PDIN 10k
 XBUF PDN PDIN VDD 0 sg13g2_buf_1
-XEDGE VDD 0 PDN RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 zr_bias
+XEDGE VDD 0 PDN RB0 RB1 RB2 RB4 RB5 RB6 RB7 zr_bias
 VSENSEB RB0 DB0 0
 XDB0 DB0 DB0 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDB1 RB1 RB1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDB2 RB2 RB2 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-XDB3 RB3 RB3 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDB4 RB4 RB4 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDB5 RB5 RB5 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XDB6 RB6 RB6 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
@@ -42,7 +39,6 @@ XDB7 RB7 RB7 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 XWB0 DB0 0 cparasitic C=20f
 XWB1 RB1 0 cparasitic C=20f
 XWB2 RB2 0 cparasitic C=20f
-XWB3 RB3 0 cparasitic C=20f
 XWB4 RB4 0 cparasitic C=20f
 XWB5 RB5 0 cparasitic C=20f
 XWB6 RB6 0 cparasitic C=20f

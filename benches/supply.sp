@@ -2,8 +2,12 @@ ZARIN-RATIO supply: reading at 1.1 and 1.3 V, at 27 C and at the corner temperat
 .include analog.inc
 BTEMP temp_node 0 V={temper}
 
+* Start from the operating point with PD_N high and ring A's and ring B's first output
+* held low, so that both rings start unbalanced and the wake-up is not simulated
+.ic v(xa.ring_p_a)=0 v(xa.ring_p_b)=0
+
 .control
-save clk_a clk_b word_gain_node word_offset_node temp_node
+save temp_node
 op
 let corner_temp = v(temp_node)
 set corner_celsius = $&corner_temp
@@ -16,21 +20,50 @@ let k = 0
 foreach celsius 27 $corner_celsius
   foreach supply 1.1 1.3
     echo "supply: analog core at $supply V, $celsius C"
-
-    * Swap at 12.5 us and measure 20 cycles in each state, which keeps the four
-    * runs of the fast corner well inside the bench's time-out
     destroy all
+    delete all
     reset
     option temp=$celsius
     alter VDDA dc=$supply
     alter VDDD dc=$supply
-    alter @VEN[pwl] = [ 0 0 1u 0 1.001u $supply ]
-    alter @VSW[pwl] = [ 0 0 12.5u 0 12.501u $supply ]
-    tran 10n 19u
-    meas tran period_a0 trig v(clk_a) val=0.5 rise=1 td=8.5u targ v(clk_a) val=0.5 rise=21 td=8.5u
-    meas tran period_b0 trig v(clk_b) val=0.5 rise=1 td=8.5u targ v(clk_b) val=0.5 rise=21 td=8.5u
-    meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=15u targ v(clk_a) val=0.5 rise=21 td=15u
-    meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=15u targ v(clk_b) val=0.5 rise=21 td=15u
+    alter @VEN[pwl] = [ 0 $supply 1 $supply ]
+    alter @VSW[pwl] = [ 0 0 1 0 ]
+    save clk_a clk_b swap word_gain_node word_offset_node
+
+    * size the run from the first periods, or stop at 20 us, which then fails the run
+    stop when time > 1.5u
+    tran 10n 20u
+    meas tran third_a when v(clk_a)=0.5 rise=3
+    meas tran third_b when v(clk_b)=0.5 rise=3
+    meas tran fifth_a when v(clk_a)=0.5 rise=5
+    meas tran fifth_b when v(clk_b)=0.5 rise=5
+    let slowest = (fifth_a - third_a)/2
+    if fifth_b - third_b gt fifth_a - third_a
+      let slowest = (fifth_b - third_b)/2
+    end
+
+    * swap after 20 cycles of the slower ring, measure again 8 of its cycles later
+    let t_swap = third_a + 21*slowest
+    if third_b gt third_a
+      let t_swap = third_b + 21*slowest
+    end
+    let t_swap_end = t_swap + 1e-9
+    let t_second = t_swap + 8*slowest
+    let t_end = t_second + 22*slowest
+    alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $supply ]
+    delete all
+    stop when time > $&t_end
+    resume
+
+    * periods over 20 cycles before and after the swap
+    meas tran period_a0 trig v(clk_a) val=0.5 rise=3 targ v(clk_a) val=0.5 rise=23
+    meas tran period_b0 trig v(clk_b) val=0.5 rise=3 targ v(clk_b) val=0.5 rise=23
+    meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=$&t_second targ v(clk_a) val=0.5 rise=21 td=$&t_second
+    meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=$&t_second targ v(clk_b) val=0.5 rise=21 td=$&t_second
+    meas tran swap_seen when v(swap)=0.5 rise=1
+    if swap_seen lt third_a + period_a0 or swap_seen lt third_b + period_b0
+      echo "Error: the channels swapped inside the first measurement"
+    end
     let ratio = (period_b0/period_a0 + period_a1/period_b1)/2
     let reading = v(word_gain_node)[0]*ratio + v(word_offset_node)[0]
     echo "reading at $supply V, $celsius C: $&reading"

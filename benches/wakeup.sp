@@ -1,23 +1,13 @@
 ZARIN-RATIO wake-up: enable edge to the first count, and ring settling before it
-.include ../spice/zr_macro.spice
-.include sg13g2_stdcell.spice
-
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
-
-* EN rises at 2 us through its source resistance
-VEN en_source 0 PWL(0 0 2u 0 2.001u {vdd})
-REN en_source en 10k
-VRST rst_source 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0 1u 0 1.001u {vdd})
-RRST rst_source rst_n 10k
-VWIN win_source 0 0
-RWIN win_source win 10k
-
-xm vdda vddd 0 en rst_n win busy done code_win code12 code11 code10 code9 code8 code7 code6 code5 code4
-+ code3 code2 code1 code0 zr_macro
+.include macro.inc
 
 .control
+* keep the default truncation-error control, which XSPICE would lower to 1
+set xtrtol=7
 save en_source busy xm.clk_a xm.clk_b
+
+* stop at the first count, or at 36 us, which then fails the run
+stop when v(busy) > 0.5
 tran 2n 36u
 
 * first count: BUSY rises on the edge that opens the first window
@@ -25,6 +15,19 @@ meas tran t_enable when v(en_source)=0.5 rise=1
 meas tran t_first when v(busy)=0.5 rise=1
 let first_count_us = (t_first - t_enable)*1e6
 echo "first_count_us = $&first_count_us"
+
+* run on until both rings have given the 41 edges measured below, with 10% to spare
+let lookback = t_first - 1.5e-6
+meas tran recent_a trig v(xm.clk_a) val=0.5 rise=1 td=$&lookback targ v(xm.clk_a) val=0.5 rise=3 td=$&lookback
+meas tran recent_b trig v(xm.clk_b) val=0.5 rise=1 td=$&lookback targ v(xm.clk_b) val=0.5 rise=3 td=$&lookback
+let slowest = recent_a/2
+if recent_b gt recent_a
+  let slowest = recent_b/2
+end
+let t_checked = t_first + 1e-6 + 45*slowest
+delete all
+stop when time > $&t_checked
+resume
 
 * final periods: 40 cycles, 1 us into the first half window
 let final_start = t_first + 1e-6

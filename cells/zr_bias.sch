@@ -11,7 +11,6 @@ C {ipin.sym} -720 -150 0 0 {name=p3 lab=PD_N}
 C {opin.sym} 1240 -220 0 0 {name=p4 lab=IB_GEN0}
 C {opin.sym} 1420 -220 0 0 {name=p5 lab=IB_GEN1}
 C {opin.sym} 1600 -220 0 0 {name=p6 lab=IB_GEN2}
-C {opin.sym} 1780 -220 0 0 {name=p7 lab=IB_GEN3}
 C {opin.sym} 1960 -220 0 0 {name=p8 lab=IB_OTA_A}
 C {opin.sym} 2140 -220 0 0 {name=p9 lab=IB_OTA_B}
 C {opin.sym} 2320 -220 0 0 {name=p10 lab=IB_RST_A}
@@ -164,8 +163,7 @@ N 980 -160 1080 -160 {}
 N 1080 -160 1200 -160 {}
 N 1200 -160 1380 -160 {}
 N 1380 -160 1560 -160 {}
-N 1560 -160 1740 -160 {}
-N 1740 -160 1920 -160 {}
+N 1560 -160 1920 -160 {}
 N 1920 -160 2100 -160 {}
 N 2100 -160 2280 -160 {}
 N 2280 -160 2460 -160 {}
@@ -187,12 +185,6 @@ N 1560 -300 1560 -160 {}
 N 1600 -300 1600 -330 {}
 N 1600 -330 1600 -420 {}
 N 1600 -270 1600 -220 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -300 0 0 {name=M26 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2x M3 gives 0.1 uA} 1790 -258 0 0 0.2 0.2 {}
-N 1740 -300 1740 -160 {}
-N 1780 -300 1780 -330 {}
-N 1780 -330 1780 -420 {}
-N 1780 -270 1780 -220 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -300 0 0 {name=M27 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2x M3 gives 0.1 uA} 1970 -258 0 0 0.2 0.2 {}
 N 1920 -300 1920 -160 {}

@@ -11,7 +11,6 @@ C {ipin.sym} -1520 -160 0 0 {name=p3 lab=PD_N}
 C {ipin.sym} -1280 0 0 0 {name=p4 lab=IB0}
 C {ipin.sym} -820 0 0 0 {name=p5 lab=IB1}
 C {ipin.sym} -180 -190 2 0 {name=p6 lab=IB2}
-C {ipin.sym} -1060 0 0 0 {name=p7 lab=IB3}
 C {opin.sym} 2280 -140 0 0 {name=p8 lab=VPTAT}
 C {opin.sym} 4460 260 0 0 {name=p9 lab=VREF}
 N -1520 -500 2500 -500 {}
@@ -95,14 +94,6 @@ N -340 50 -340 0 {}
 N -340 0 -300 0 {}
 N -300 50 -300 80 {}
 N -300 80 -300 460 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -960 50 0 0 {name=M11 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {spare input, load only} -930 92 0 0 0.2 0.2 {}
-N -1060 0 -980 0 {}
-N -980 0 -940 0 {}
-N -980 50 -980 0 {}
-N -940 0 -940 20 {}
-N -940 50 -940 80 {}
-N -940 80 -940 460 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 -100 0 1 {name=M12 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode: PB current flat over VDD} -510 -58 0 1 0.2 0.2 {}
 N -460 -100 -360 -100 {}

@@ -8,8 +8,8 @@
 .subckt zr_analog VDD VSS PD_N SWAP CLK_A CLK_B VPTAT VREF
 
 * bias and generator
-xbias VDD VSS PD_N ib_gen0 ib_gen1 ib_gen2 ib_gen3 ib_ota_a ib_ota_b ib_rst_a ib_rst_b zr_bias
-xgen VDD VSS PD_N ib_gen0 ib_gen1 ib_gen2 ib_gen3 VPTAT VREF zr_gen
+xbias VDD VSS PD_N ib_gen0 ib_gen1 ib_gen2 ib_ota_a ib_ota_b ib_rst_a ib_rst_b zr_bias
+xgen VDD VSS PD_N ib_gen0 ib_gen1 ib_gen2 VPTAT VREF zr_gen
 
 * channels
 xpair VDD VSS PD_N SWAP VPTAT VREF ib_ota_a ib_ota_b ring_p_a ring_n_a ring_p_b ring_n_b zr_pair
