@@ -1,4 +1,4 @@
-ZARIN-RATIO pair: swap-averaged ring frequency ratio of zr_pair at 1.1 and 1.3 V, 27 C
+ZARIN-RATIO pair: swap-averaged ring frequency ratio of zr_pair at 1.1 and 1.3 V, 27 C at every corner's process
 .include ../spice/zr_pair.spice
 .include ../build/netlist/zr_bias.spice
 .include ../build/netlist/zr_restore.spice
@@ -53,6 +53,7 @@ foreach supply 1.1 1.3
   destroy all
   delete all
   reset
+  option temp=27
   alter VDDA dc=$supply
   alter @VEN[pwl] = [ 0 $supply 1 $supply ]
   alter @VSW[pwl] = [ 0 0 1 0 ]
