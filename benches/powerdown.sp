@@ -35,6 +35,7 @@ stop when time > $&t_end
 resume
 
 * case 2: EN dropped in a conversion window
+* The current still falls by about 1 nA after this window, so the reading is slightly high.
 echo "powerdown: case 2, EN dropped in the swap gap of a window"
 meas tran busy_at_fall find v(busy) at=$&t_fall
 if busy_at_fall lt half

@@ -2,7 +2,7 @@ ZARIN-RATIO supply: reading at 1.1 and 1.3 V, at 27 C and at the corner temperat
 .include analog.inc
 BTEMP temp_node 0 V={temper}
 
-* Start from the operating point with PD_N high and ring A's and ring B's first output
+* Start from the operating point with PD_N high and the positive output of each ring
 * held low, so that both rings start unbalanced and the wake-up is not simulated
 .ic v(xa.ring_p_a)=0 v(xa.ring_p_b)=0
 
@@ -42,14 +42,15 @@ foreach celsius 27 $corner_celsius
       let slowest = (fifth_b - third_b)/2
     end
 
-    * swap after 20 cycles of the slower ring, measure again 8 of its cycles later
+    * swap after 20 cycles of the slower ring, measure again 8 of its cycles later, and leave
+    * room for a channel that runs slower after the swap
     let t_swap = third_a + 21*slowest
     if third_b gt third_a
       let t_swap = third_b + 21*slowest
     end
     let t_swap_end = t_swap + 1e-9
     let t_second = t_swap + 8*slowest
-    let t_end = t_second + 22*slowest
+    let t_end = t_second + 27*slowest
     alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $supply ]
     delete all
     stop when time > $&t_end

@@ -133,3 +133,88 @@ Second review
      - EN is synchronised, and the control keeps the rings running until a completed window is
        published, so ana_en is EN or the control's own active flag.
      - RTL test (EN edges swept across the publish edge)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and benches, its clean-clone CI was run again, and the swap-averaged
+ring ratio of zr_analog was simulated at five temperatures at each corner. T1 to T3 concern the model and
+logic work that follows the drawn pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff_hot the frequency ratio at 85 C reaches 0.94 (project row 0.92). The ratio follows
+       V_PTAT/V_REF to a power of 0.80 at -20 C but 0.55 at 85 C, which pulls both channels toward equal
+       frequency and costs trimmed accuracy at 85 C.
+     - serious
+     - The channel bench found the transconductor exact and the ring sublinear (its swing is the load's
+       VGS, only 0.09 to 0.14 V at ff_hot, 85 C). zr_gen now divides its core by 7/12, which lowers the
+       ratio at 85 C. A linear ring needs a new load topology and is recorded as the next attempt.
+     - channel bench (row channel_power, stretch); row ratio_ceiling; trim_error once the model exists
+   * - D2
+     - Every leaf schematic was a grid of devices joined by labels, so no mirror, pair or signal path
+       could be seen.
+     - serious
+     - The six leaf cells are redrawn with wires, supplies at the top and ground at the bottom.
+     - netgen comparison of old and new netlists, recorded in doc/schematics.md
+   * - D3
+     - CI took 233 CPU minutes, close to CI's limit on a 2-core machine before the drawn pair, the
+       model, the flow and the faults were added.
+     - serious
+     - wakeup stops once both rings are checked after the first count, spread and supply start the core
+       from its operating point and measure only the settled part of each swap state, span keeps
+       trtol 7 with reltol 5e-4 (codes unchanged against the tighter setting), and the whole-macro decks
+       share one include. With the extracted pair the runs of one CI add up to 259 minutes of wall time
+       on a shared machine, so the 150 CPU-minute budget is not shown to hold yet.
+     - `.ci/run` prints its CPU time, and the README records it
+   * - D4
+     - Each restorer draws 1.07 uA at tt, twice its share of the current budget.
+     - minor
+     - Not fixed. Each restorer still draws about 0.99 uA at tt. Two resized variants drew 0.85 and
+       1.22 uA, the first with a 0.68 duty cycle at ff_hot, because the output stage's 0.1 uA slews its
+       node over most of a half period. The macro total stays well within its 20 uA row.
+     - channel bench (restorer levels and duty cycle); span bench (supply current)
+   * - D5
+     - The power-down bench measured only after a reset with EN never raised.
+     - minor
+     - The powerdown bench also drops EN in the middle of a window and measures after the macro powers
+       down.
+     - row powerdown_current (both cases)
+   * - D6
+     - zr_gen's IB3 input fed only a diode, 0.1 uA spent for nothing.
+     - minor
+     - The spare output of zr_bias and the IB3 input of zr_gen are removed (0.1 uA saved).
+     - gen bench (generator current)
+   * - D7
+     - loop_stability covered only the transconductor loop, while zr_gen holds a flipped voltage
+       follower that once oscillated near 1 MHz and two local delta-VGS loops.
+     - serious
+     - The loop bench opens each loop of zr_gen and zr_gm in a copy of the cell taken from the netlist
+       under test and measures its loop gain by double injection. The flipped voltage follower shows
+       62 deg at tt. The delta-VGS loops never reach a loop gain of 1 (0.29 to 0.32 at tt), so they
+       print 180 deg.
+     - row loop_stability (every loop prints loop.pm_deg)
+   * - T1
+     - The planted fault that should move a model figure sat in the swap switch, which the drawn pair
+       replaces, so the model could not see it.
+     - serious
+     - Plant it in zr_gen, which stays schematic and feeds the model.
+     - not yet: the planted circuit fault comes with the model
+   * - T2
+     - The logic bench had no model parameters in a clean clone.
+     - serious
+     - Drive the logic bench's model from fixed test frequencies kept in tests/cases.
+     - not yet: the logic bench comes with the model
+   * - T3
+     - Agreement checked only at the model table's own temperatures cannot see its interpolation.
+     - minor
+     - Check the model against the transistors at 0 and 70 C too, off the table's grid.
+     - not yet: row model_agreement comes with the model

@@ -26,29 +26,57 @@ power-down pin and a defined wake-up.
 
 ## Results
 
-Every figure below comes from transistor-level ngspice runs of the schematic netlists (with estimated
-wire loads and no layout yet), made by `signoff run signoff/zarin_ratio.toml` on the benches named, with
-the control co-simulated through Verilator where the bench holds the whole macro. The limits are the
-specification's. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C) and ff_hot (ff, 1.3 V, 85 C);
-the span bench sweeps -20, 27 and 85 C at each corner's process and supply.
+The figures below come from the clean-clone CI run of commit 12850cd (`signoff run` on both
+configurations), except the spread row, which comes from `signoff sim signoff/zarin_ratio.toml spread` on
+the same tree with the measurement room that the spread bench has now. Every analog block is simulated as
+transistors in ngspice, with the control co-simulated through Verilator where the bench holds the whole
+macro. The drawn pair (swap switches, both transconductors and both rings) is simulated from its
+extracted layout in every bench that holds it, and the other blocks from their schematics with estimated
+wire loads. The limits are the specification's. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C,
+slow passives) and ff_hot (ff, 1.3 V, 85 C, fast passives). The span bench converts at -20, 27 and 85 C
+at each corner's process and supply.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| 8-bit codes at -20, 27 and 85 C | rising | 163, 190, 222 | 152, 176, 208 | 179, 206, 240 | span | schematic |
-| Code span from -20 to 85 C, 8-bit window | at least 45 codes | 59 | 56 | 61 | span | schematic |
-| 1-sigma of the untrimmed reading at 27 C, 30 mismatch samples | at most 4 C | 2.17 C | | | spread | schematic |
-| Average VDDA current over a conversion, 27 C | at most 20 uA | 8.74 uA | | | span | schematic |
-| Power-down current of the analog blocks | at most 100 nA | | | 71.4 nA | powerdown | schematic |
-| Enable edge to the first count | at most 20 us | 8.70 us | 11.41 us | 5.51 us | wakeup | schematic |
-| Lead of ring settling (1%) over the first count | at least 0 us | 4.18 us | 4.07 us | 1.65 us | wakeup | schematic |
-| Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.55, 2.15 us | 2.47, 3.09 us | 0.45, 0.84 us | startup | schematic |
-| Phase margin of the transconductor loop, V_IN 0.18 and 0.31 V | at least 45 deg | 75.0, 75.4 | 77.8, 78.1 | 71.6, 72.1 | loop | schematic |
-| Reading shift between 1.1 and 1.3 V at 27 C | at most 2 C | 0.39 C | 0.58 C | 0.04 C | supply | schematic |
-| The same at the corner's own temperature (printed only) | | 0.39 C | 0.62 C | 1.84 C | supply | schematic |
-| f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.867 | 0.813 | 0.938 (missed) | span | schematic |
+| 8-bit codes at -20, 27 and 85 C | rising | 154, 180, 212 | 143, 165, 197 | 168, 195, 229 | span | extracted pair |
+| Code span from -20 to 85 C, 8-bit window | at least 45 codes | 58 | 54 | 61 | span | extracted pair |
+| 1-sigma of the untrimmed reading at 27 C, 30 mismatch samples | at most 4 C | 1.73 C | | | spread | extracted pair |
+| Average VDDA current over a conversion, 27 C | at most 20 uA | 8.53 uA | | | span | extracted pair |
+| Power-down current of the analog blocks, after reset and after EN falls in a window | at most 100 nA | | | 75.5, 77.5 nA | powerdown | extracted pair |
+| Enable edge to the first count | at most 20 us | 8.97 us | 11.85 us | 6.00 us | wakeup | extracted pair |
+| Lead of ring settling (1%) over the first count | at least 0 us | 4.33 us | 4.82 us | 1.14 us | wakeup | extracted pair |
+| Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.26, 1.97 us | 2.23, 2.84 us | 0.40, 0.68 us | startup | schematic |
+| Phase margin: transconductors at V_IN 0.18 and 0.31 V, zr_gen core follower | at least 45 deg | 73.8, 74.1, 62.1 | 76.8, 77.1, 66.8 | 70.2, 70.7, 59.0 | loop | schematic |
+| Reading shift between 1.1 and 1.3 V at 27 C, whole core | at most 2 C | 0.42 C | 0.35 C | 0.02 C | supply | extracted pair |
+| The same at the corner's own temperature (printed only) | | 0.42 C | 0.30 C | 3.46 C | supply | extracted pair |
+| Reading shift between 1.1 and 1.3 V at 27 C, pair alone | at most 2 C | 0.002 C | 0.017 C | 0.345 C | pair | extracted layout |
+| The same at the corner's own temperature (printed only) | | 0.002 C | 0.166 C | 8.03 C | pair | extracted layout |
+| f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.828 | 0.770 | 0.895 | span | extracted pair |
+| Ring frequency against input, exponent (project stretch row) | at least 0.9 | 0.80 | 0.87 | 0.57 | channel | schematic |
 
-The rows of the specification that are not built or not met yet stand in `signoff/pending`, which
-`make test` prints with their reasons.
+The delta-VGS loops of zr_gen never reach a loop gain of 1, and the loop bench prints them as 180 deg.
+The drawn pair passes DRC and LVS (160 devices, 12 ports) and carries 946 fF of extracted wiring on
+19,946 um2, and the planted strap fault is caught by LVS (`doc/drawn_pair.md`). The rows of the
+specification that are not built or not met yet stand in `signoff/pending`, which `make test` prints with
+their reasons.
+
+## The drawn pair
+
+![zr_pair](doc/zr_pair.png)
+
+The swap switches, both transconductors with their 34-segment rppd row and both rings are drawn by
+`layout/zr_pair.tcl`. The matched groups are common-centroid with dummies, and both channels share one
+VDDA and one VSS strap. `doc/drawn_pair.md` describes the floorplan, the checks and the locking run.
+
+## CI time
+
+That CI run took 38 minutes on 8 cores while up to six other simulations shared the machine. Its CPU time
+was not recorded, because `.ci/run` printed it from a subshell (since fixed, see `doc/failures.md`). The
+wall times of its single-threaded simulation runs add up to 259 minutes (spread 114, span 64, supply 27,
+pair 17, wakeup 17, channel 10, powerdown 9, the rest under a minute). On a loaded machine that sum is
+above the CPU time, but it is also above the budget of 150 CPU minutes for this stage, so the CI time is
+not shown to be within its budget yet. The spread bench alone took 68 CPU minutes for its 30 samples in
+a later `signoff sim` run. `.ci/run` prints its CPU time at the end of every run.
 
 ## Pins
 
@@ -70,24 +98,28 @@ old window length.
 
 ## Use
 
-The tools of the field must be installed: ngspice 45 with XSPICE and vlnggen, xschem, Verilator,
+The tools of the field must be installed: ngspice 45 with XSPICE and vlnggen, xschem, Magic, Verilator,
 Icarus Verilog, a C++ compiler and Python 3 with venv. The IHP SG13G2 PDK must be under `PDK_ROOT`
 (default `/opt/pdk`). The project also needs `signoff`, the sign-off command of this workplace, which
-judges every figure against the locked limits in `signoff/zarin_ratio.limits.toml`. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+judges every figure against the locked limits in `signoff/zarin_ratio.limits.toml` (the macro, kind
+models) and `signoff/zr_pair.limits.toml` (the drawn pair, kind analog). Each run ends in a verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-Two commands do all the set-up:
-
 ```
-make sim     # one 8-bit conversion of the whole macro at the typical corner, 27 C; prints the code
-make test    # builds everything, runs the RTL and Python tests and the whole sign-off, prints signoff/pending
+make sim        # one 8-bit conversion of the whole macro at the typical corner, 27 C; prints the code
+make test       # builds everything, runs the RTL and Python tests and both sign-off configurations
+make gds        # draws the VCO pair into build/gds/zr_pair.gds
+make picture    # renders doc/zr_pair.png from the drawn pair
+make crossings  # each block's shortest bench at the crossing corners of sweeps/crossings.toml
+make locking    # the extracted pair near equal ring frequencies behind a supply resistance
 ```
 
-`make test` builds the leaf netlists from the xschem schematics in `cells/`, the co-simulation library
-of the control from `rtl/`, and a Python environment from `requirements.txt`, then runs
-`signoff run signoff/zarin_ratio.toml`. A whole run takes about 45 minutes on 8 cores, and `make sim`
-about 7 minutes.
+`make test` builds the leaf netlists from the xschem schematics in `cells/`, the drawn pair from
+`layout/zr_pair.tcl`, the co-simulation library of the control from `rtl/`, and a Python environment
+from `requirements.txt` (numpy, scipy, pytest and the klayout module), then runs `signoff run` on
+`signoff/zr_pair.toml` and `signoff/zarin_ratio.toml`. The crossing and locking runs are outside CI, and
+their recorded results are in `doc/crossings.md` and `doc/drawn_pair.md`.
 
 ## Layout of the repository
 
@@ -95,11 +127,13 @@ about 7 minutes.
 |---|---|
 | `cells/` | leaf schematics: zr_bias, zr_gen, zr_swap, zr_gm, zr_vco, zr_restore |
 | `spice/` | levels above the leaves: zr_pair, zr_analog, and zr_macro with the co-simulated control |
+| `layout/` | Magic script of the drawn pair, its EXTBlock fix and its picture script |
 | `rtl/` | conversion control zr_ctrl and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, the conversion words they use and their generator |
-| `tests/` | RTL test of the control and Python tests |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `benches/` | ngspice testbenches, the loop-gain bench, the conversion words and their generator |
+| `tests/` | RTL test of the control, Python tests and the planted layout fault |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI (crossing corners, locking) |
+| `doc/` | design review, design failures, the drawn pair, the crossings and the schematic redraw |
 
 The conversion words in `benches/conversion_words.inc` are generated by `benches/conversion_words.py`
 from the ratio bench at the typical corner, 0 and 70 C. Run it again after any change to the analog

@@ -61,6 +61,27 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
 - **Rings that sit still.** Wide long loads (W/L of 8 to 16) pulled the levels to about 0.1 V and stopped
   the ring at tt or ff_hot. The loads keep a W/L of about 2.
 
+## zr_pair layout
+
+- **Rings 1.5 times slower than on the schematic.** The first drawing put the four stages of each ring in
+  one row and ran the stage-to-stage wires on long Metal3 tracks across the block, which left 11 to 17 fF
+  on every ring node against the 2 fF that the schematic estimated. The ring is now drawn in two mirrored
+  halves (stages 1 and 2 above, 4 and 3 below), each stage's pair and loads share one Metal2 spine, and
+  every hand-over is short. The nodes carry 5.7 to 7.3 fF and the REF period fell by 18%.
+- **Channels 8% apart.** The first track order gave ring B more wiring than ring A. Alternating the A/B
+  order from stage to stage brought the difference to 1.7%, and the balanced halves to 0.9% (pair bench,
+  tt). The swap removes the first-order effect of the rest.
+- **Coupled mirror lines.** The two ring mirror lines ran side by side with 45 fF between them. They now
+  share 4 fF.
+- **Pair bench at the wrong temperature.** The row on the drawn pair is taken at 27 C, but the first bench
+  ran at each corner's temperature, which put 7.95 C of shift at ff_hot (85 C) against the row. A bench
+  that sets 27 C alone is refused, because the deck then never runs at the corner's temperature. The
+  bench now runs at 27 C for the row and at the corner's temperature for a printed figure, as the supply
+  bench does.
+- **Pair bench without a second measurement.** The bench sized its run from the slower ring before the
+  swap, but on the extracted pair channel B runs slower after the swap, so its last period fell past the
+  stop. The run now leaves room for 30 periods of the slower ring after the swap.
+
 ## zr_restore
 
 - **Power-down leakage of 13 nA at ff_hot** from the same NMOS leakage in the tail reference and the
@@ -71,6 +92,21 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
 - **Supply current over its budget.** 1.6 uA at tt against 0.75 uA, mostly crowbar current in the first
   inverter on the ring's slow edges. Smaller mirrors and half the tail current brought it to 1.07 uA,
   still over the block budget (the macro total stays within its row).
+- **Still over its budget.** With an ideal 0.5 uA ring current (about 11 MHz) one restorer draws 0.99 uA
+  at tt, 2.46 uA at ff_hot and 0.53 uA at ss_cold. About 0.4 uA is static in four branches of 0.05 to
+  0.1 uA, the rest is crowbar current while the output stage slews its node at about 0.1 uA. A first
+  inverter of 0.15u/1u devices drew 0.85 uA at tt but gave a 0.68 duty cycle at ff_hot, and halving the
+  output-stage mirrors drew 1.22 uA, because slower edges cost more crowbar current than they save.
+  Further attempts on copies of the cell (restorer bench with ideal ring currents of 5 to 17 MHz) moved
+  the cost out of the first inverter. Cross-coupled input loads with the old output stage drew 0.83 uA
+  with a 0.68 duty cycle at 17.6 MHz. Splitting the output drive into two gate nodes, each fed by a strong
+  and a weak mirror so that the output device that turns off moves first, drew 0.39 to 0.44 uA but missed
+  edges at ss_cold, stuck at x_fs_cold with 0.15 um mirrors, or reached a 0.70 duty cycle at x_sf_cold.
+  The best variant (a copy of DB releasing the pull-up reference, an NMOS footer) draws 0.448 uA at tt
+  and meets levels, edges and a 0.44 to 0.62 duty cycle at the three corners, with 2.8 nA in power-down
+  at ff_hot. It misses the duty cycle at x_ff_hot_wcs (0.65 at 9 MHz) and x_ff_hot_low (0.73 and one
+  missed edge at 8 MHz), at the lowest ring current, and it was never run in the whole-macro benches, so
+  the cell is unchanged.
 
 ## Control and benches
 
@@ -89,6 +125,12 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
 - **Supply bench timed out at ff_hot.** Four runs of 25 us at 15 MHz rings took more than the
   bench's 20 minutes. The swap now comes at 12.5 us, each state is measured over 20 cycles, the run ends
   at 19 us, and the bench has 40 minutes.
+- **Spread samples without a figure.** On the extracted pair, 2 of 30 spread samples lost their last
+  period measurement, because the run was sized from the slower ring before the swap with only two
+  periods to spare, and with mismatch the other channel ran slower after it. Spread now leaves 8 periods
+  and supply 7 periods of room.
+- **CI reported no CPU time.** `.ci/run` piped the shell's `times` into `tail`, which runs it in a subshell
+  with no children, so it printed 0.0 minutes. It now writes `times` to a file from the script's own shell.
 - **Ring ports in reverse.** d_cosim packs the first node of a vector into its most significant bit, so
   the control's outputs came out reversed until the macro listed both vectors MSB first.
 
@@ -112,3 +154,18 @@ at 0.30 V at tt, 27% at ff_hot), which the two-point trim must absorb.
 | Attempt | Change | Result (span bench) |
 |---|---|---|
 | 1 | zr_gen divider tapped at 6/11 of the core, ring f close to I^0.8 | 0.867 tt, 0.8125 ss_cold, 0.9375 ff_hot: missed at ff_hot |
+| 2 | zr_gen divider of 12 units tapped at 7/12 (V_REF 6.9% higher), after the channel analysis below | 0.895 at ff_hot (codes 168, 195, 229), 0.770 at ss_cold (143, 165, 197), on the extracted pair: met |
+
+The channel bench (one zr_gm into one zr_vco with its restorer) shows where the hot term comes from. The
+transconductor is exact: the ring current is V_IN/R within 0.01% from 0.15 to 0.30 V at ff_hot, 85 C
+(R = 534.5 kOhm), so no leakage or offset enters the channel. The ring is not linear. Its frequency
+follows the current to a power of 0.85 at ss_cold (-20 C), 0.80 at tt (27 C), 0.75 at ff (27 C) and
+0.57 at ff_hot (85 C). The swing of each stage runs from the diode load's VGS at the tail current down to
+a level that the cross-coupled device pins near ground, so f follows I/VGS(I). At ff_hot, 85 C that VGS
+is only 0.09 to 0.14 V, and its rise of n UT ln(I) over the input range is a large part of it. Longer
+loads (W/L of 1 to 0.25 at L 3 to 6 um, ideal current drive) lowered the power further (0.49 at W/L 1),
+because the added gate capacitance and the same small VGS remain. A channel whose frequency follows its
+input needs a swing that does not follow the load's VGS (a clamped or replica-biased load), which is a new
+ring topology with its own spread and wake-up work. Attempt 2 therefore lowers the ratio with the
+divider. The channel tables predicted 0.897 at ff_hot, 85 C, with the 8-bit span at ss_cold falling from
+about 56 to 54 codes and the ratio at 27 C staying at 0.65 or more at every corner.
