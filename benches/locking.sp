@@ -37,17 +37,14 @@ XLOAD_A clk_a_out clk_a vsup 0 sg13g2_buf_1
 XLOAD_B clk_b_out clk_b vsup 0 sg13g2_buf_1
 
 .control
-save clk_a clk_b
+save clk_a clk_b vdda
 echo "locking: 30 us with both rings running"
 tran 10n 30u
 
 * ratio over 300 cycles of the REF ring, as the counters see it
 meas tran span_b trig v(clk_b) val=0.5 rise=1 td=8u targ v(clk_b) val=0.5 rise=301 td=8u
-let stop_time = 8u + span_b
-meas tran cycles_a_start when v(clk_a)=0.5 rise=1 td=8u
 meas tran period_a trig v(clk_a) val=0.5 rise=1 td=8u targ v(clk_a) val=0.5 rise=201 td=8u
-let ratio = (period_a/200)
-let ratio = (span_b/300)/ratio
+let ratio = (span_b/300)/(period_a/200)
 echo "ratio = $&ratio"
 
 * ripple of the supply at the pair
