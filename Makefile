@@ -14,7 +14,7 @@ VENV := build/venv
 CONFIG := signoff/zarin_ratio.toml
 CONFIGS := signoff/zr_pair.toml $(CONFIG)
 JOBS ?= $(shell nproc)
-TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3 magic
+TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3 magic yosys openroad
 
 .PHONY: all netlist cosim venv tools rtl-test python-test words sim signoff pending test clean crossings locking
 
@@ -54,16 +54,56 @@ build/rtl/zr_ctrl_tb: tests/rtl/zr_ctrl_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tests/rtl/zr_ctrl_tb.sv $(RTL)
 
-rtl-test: build/rtl/zr_ctrl_tb
-	vvp -n $< | tee build/rtl/zr_ctrl_tb.log
+build/rtl/zr_trim_tb: tests/rtl/zr_trim_tb.sv rtl/zr_trim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tests/rtl/zr_trim_tb.sv rtl/zr_trim.sv
+
+rtl-test: build/rtl/zr_ctrl_tb build/rtl/zr_trim_tb
+	vvp -n build/rtl/zr_ctrl_tb | tee build/rtl/zr_ctrl_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/zr_ctrl_tb.log
+	vvp -n build/rtl/zr_trim_tb | tee build/rtl/zr_trim_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/zr_trim_tb.log
+
+# Logic bench around the real-number model, and the reset test
+LOGIC_BUILD ?= build/logic
+LOGIC_RTL := $(sort $(RTL) rtl/zr_trim.sv)
+MODEL := model/zr_analog_model.sv
+LOGIC_IMAGES := $(LOGIC_BUILD)/zr_model_tb $(LOGIC_BUILD)/zr_logic_tb $(LOGIC_BUILD)/zr_reset_tb \
+                $(LOGIC_BUILD)/zr_model_top
+
+.PHONY: logic-build logic-bench
+
+logic-build: $(LOGIC_IMAGES)
+
+$(LOGIC_BUILD)/zr_model_tb: tests/logic/zr_model_tb.sv $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s zr_model_tb -o $@ $^
+
+$(LOGIC_BUILD)/zr_logic_tb: tests/logic/zr_logic_tb.sv $(MODEL) $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s zr_logic_tb -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
+
+$(LOGIC_BUILD)/zr_reset_tb: tests/logic/zr_reset_tb.sv $(MODEL) $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s zr_reset_tb -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
+
+$(LOGIC_BUILD)/zr_model_top: model/zr_model_top.sv $(MODEL) $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s zr_model_top -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
+
+# prints logic.failures and logic.unknown_outputs
+logic-bench: logic-build
+	bash tests/logic/run.sh $(LOGIC_BUILD)
 
 python-test: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH python -m pytest -q tests/python
 
-# regenerate the default conversion words after a change to the analog blocks
-words: netlist venv
-	$(VENV)/bin/python benches/conversion_words.py
+# regenerate the default conversion words after a change to the analog blocks; trim.py reads
+# the bench's own log, because signoff's summary rounds the ratios to five digits
+words: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) ratio --corner tt --out build/words/ratio -j 1
+	$(VENV)/bin/python trim/trim.py ratios build/words/ratio/spec/ratio/tt/run.log --include benches/conversion_words.inc \
+	    --run "signoff sim $(CONFIG) ratio --corner tt"
 
 # one conversion at the typical corner, 27 C
 sim: all venv
@@ -123,3 +163,15 @@ picture: doc/zr_pair.png
 
 doc/zr_pair.png: build/gds/zr_pair.gds layout/picture.py
 	$(VENV)/bin/python layout/picture.py $< $@
+
+# Datasheet figures from the last sign-off run of the macro
+.PHONY: plots
+
+plots: venv
+	$(VENV)/bin/python doc/plots.py build/signoff/zarin_ratio doc
+
+# Logic through the kit's stock OpenROAD flow, into build/flow; the flow bench runs the same script
+.PHONY: flow
+
+flow:
+	flow/run.sh

@@ -5,9 +5,9 @@ ZARIN-RATIO channel: ring frequency and channel current against transconductor i
 .include ../build/netlist/zr_restore.spice
 .include sg13g2_stdcell.spice
 
-* supply and PD_N through a kit buffer
+* supply and PD_N held high through a kit buffer
 VDD vdd 0 {vdd}
-VEN en_source 0 PWL(0 0 0.5u 0 0.501u {vdd})
+VEN en_source 0 {vdd}
 REN en_source en_in 10k
 XBUF pd_n en_in vdd 0 sg13g2_buf_1
 
@@ -31,6 +31,9 @@ XVCO vdd 0 pd_n iin outp outn zr_vco
 XRST vdd 0 pd_n ib_rst outp outn clk zr_restore
 XLOAD clk_out clk vdd 0 sg13g2_buf_1
 
+* start the ring unbalanced from the operating point
+.ic v(outp)=0
+
 .control
 save clk vdd i(VSENSE) xgm.fb
 let inputs = vector(6)
@@ -50,13 +53,27 @@ foreach label 150 180 210 240 270 300
   destroy all
   reset
   alter VIN dc = $&vin_now
-  tran 10n 12u
-  meas tran cycles20 trig v(clk) val=0.5 rise=1 td=7.5u targ v(clk) val=0.5 rise=21 td=7.5u
-  meas tran iring avg i(VSENSE) from=7.5u to=12u
-  meas tran vfb avg v(xgm.fb) from=7.5u to=12u
-  meas tran clk_low min v(clk) from=7.5u to=12u
-  meas tran clk_high max v(clk) from=7.5u to=12u
-  meas tran t_rise when v(clk)=0.5 rise=2 td=7.5u
+  save clk vdd i(VSENSE) xgm.fb
+
+  * size the run from its first periods, or stop at 40 us, which then fails the run
+  stop when time > 0.8u
+  tran 5n 40u
+  meas tran third when v(clk)=0.5 rise=3
+  meas tran fifth when v(clk)=0.5 rise=5
+  let t_end = third + 24*(fifth - third)/2
+  delete all
+  stop when time > $&t_end
+  resume
+
+  * 20 periods from the fourth rise, once the start from the operating point has settled
+  meas tran t_start when v(clk)=0.5 rise=4
+  meas tran t_stop when v(clk)=0.5 rise=24
+  let cycles20 = t_stop - t_start
+  meas tran iring avg i(VSENSE) from=$&t_start to=$&t_stop
+  meas tran vfb avg v(xgm.fb) from=$&t_start to=$&t_stop
+  meas tran clk_low min v(clk) from=$&t_start to=$&t_stop
+  meas tran clk_high max v(clk) from=$&t_start to=$&t_stop
+  meas tran t_rise when v(clk)=0.5 rise=5
   meas tran t_fall when v(clk)=0.5 fall=1 td=$&t_rise
   meas tran t_next when v(clk)=0.5 rise=1 td=$&t_fall
   let duty = (t_fall - t_rise)/(t_next - t_rise)

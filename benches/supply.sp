@@ -42,27 +42,30 @@ foreach celsius 27 $corner_celsius
       let slowest = (fifth_b - third_b)/2
     end
 
-    * swap after 20 cycles of the slower ring, measure again 8 of its cycles later, and leave
+    * swap after 16 cycles of the slower ring, measure again 8 of its cycles later, and leave
     * room for a channel that runs slower after the swap
-    let t_swap = third_a + 21*slowest
+    let t_swap = third_a + 16*slowest
     if third_b gt third_a
-      let t_swap = third_b + 21*slowest
+      let t_swap = third_b + 16*slowest
     end
     let t_swap_end = t_swap + 1e-9
     let t_second = t_swap + 8*slowest
-    let t_end = t_second + 27*slowest
+    let t_end = t_second + 15*slowest
     alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $supply ]
     delete all
     stop when time > $&t_end
     resume
 
-    * periods over 20 cycles before and after the swap
-    meas tran period_a0 trig v(clk_a) val=0.5 rise=3 targ v(clk_a) val=0.5 rise=23
-    meas tran period_b0 trig v(clk_b) val=0.5 rise=3 targ v(clk_b) val=0.5 rise=23
-    meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=$&t_second targ v(clk_a) val=0.5 rise=21 td=$&t_second
-    meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=$&t_second targ v(clk_b) val=0.5 rise=21 td=$&t_second
+    * 12 periods in each swap state, the first window from the fifth rise, once the start from
+    * the operating point has settled
+    meas tran period_a0 trig v(clk_a) val=0.5 rise=5 targ v(clk_a) val=0.5 rise=17
+    meas tran period_b0 trig v(clk_b) val=0.5 rise=5 targ v(clk_b) val=0.5 rise=17
+    meas tran period_a1 trig v(clk_a) val=0.5 rise=1 td=$&t_second targ v(clk_a) val=0.5 rise=13 td=$&t_second
+    meas tran period_b1 trig v(clk_b) val=0.5 rise=1 td=$&t_second targ v(clk_b) val=0.5 rise=13 td=$&t_second
+    meas tran end_a0 when v(clk_a)=0.5 rise=17
+    meas tran end_b0 when v(clk_b)=0.5 rise=17
     meas tran swap_seen when v(swap)=0.5 rise=1
-    if swap_seen lt third_a + period_a0 or swap_seen lt third_b + period_b0
+    if swap_seen lt end_a0 or swap_seen lt end_b0
       echo "Error: the channels swapped inside the first measurement"
     end
     let ratio = (period_b0/period_a0 + period_a1/period_b1)/2

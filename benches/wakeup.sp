@@ -74,5 +74,6 @@ if settled_b gt settled_a
 end
 let settled_lead_us = (t_first - settled_last)*1e6
 echo "settled_lead_us = $&settled_lead_us"
+wrdata wakeup_trace.txt v(en_source) v(xm.clk_a) v(xm.clk_b) v(busy)
 .endc
 .end

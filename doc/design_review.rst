@@ -207,14 +207,19 @@ logic work that follows the drawn pair.
        replaces, so the model could not see it.
      - serious
      - Plant it in zr_gen, which stays schematic and feeds the model.
-     - not yet: the planted circuit fault comes with the model
+     - row trim_error: the fault tests/faults/zr_gen_well.patch ties the n-well of one delta-VGS
+       device of zr_gen to VDD. A model bench run of the patched copy at ff_hot printed
+       trim_error_c = 3.44 C against 2.0 C (10 ns step, reltol 5e-4), and the sign-off's fault check
+       reruns the row at every corner
    * - T2
      - The logic bench had no model parameters in a clean clone.
      - serious
      - Drive the logic bench's model from fixed test frequencies kept in tests/cases.
-     - not yet: the logic bench comes with the model
+     - row logic_bench: the logic testbench drives the model from the parameter files
+       tests/cases/logic_*.params (10 and 8 MHz, a 3% slow ring, a ratio of 2.2), with no corner
    * - T3
      - Agreement checked only at the model table's own temperatures cannot see its interpolation.
      - minor
      - Check the model against the transistors at 0 and 70 C too, off the table's grid.
-     - not yet: row model_agreement comes with the model
+     - row model_agreement: the model bench takes its table at -30, 5, 45 and 90 C and compares at
+       -20, 0, 27, 70 and 85 C

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""ZARIN-RATIO real-number model bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "trim"))
+import trim  # noqa: E402
+
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+RTL = ["rtl/zr_ctrl.sv", "rtl/zr_sync.sv", "rtl/zr_reset_sync.sv", "rtl/zr_clock_mux.sv", "rtl/zr_clock_gate.sv",
+       "rtl/zr_ripple.sv", "rtl/zr_toggle.sv", "rtl/zr_trim.sv", "model/zr_analog_model.sv", "model/zr_model_top.sv"]
+
+# Table temperatures lie off the check points, so that the check sees the interpolation
+TABLE_TEMPS = (-30.0, 5.0, 45.0, 90.0)
+CHECK_TEMPS = (-20.0, 0.0, 27.0, 70.0, 85.0)
+SWEEP_TEMPS = tuple(float(temp) for temp in range(-20, 86, 5))
+GEN_TEMPS = (-20, 85, 5)
+PTAT_INPUTS = 5
+REF_SPREAD = 0.01
+CODE_BITS = 12
+
+# The ring period depends on the time step and the tolerances by a few percent, and looser
+# settings do not cancel between the table and the check, so both keep these
+STEP = "5n"
+RELTOL = "1e-4"
+
+SIMULATOR_TROUBLE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|iteration limit|singular matrix|"
+                               r"timestep too small|gmin stepping failed|source stepping failed|no such vector")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figure_lines(text, name):
+    """Values printed as 'name = value' or 'name key=value ...' lines, in order."""
+    return re.findall(rf"(?m)^{re.escape(name)}\b(.*)$", text)
+
+
+def fields(line):
+    found = dict(re.findall(r"(\w+)=(\S+)", line))
+    return {key: float(value) for key, value in found.items()}
+
+
+def ngspice(folder, name, text):
+    """Run one deck in batch mode, refusing any run that reports trouble."""
+    deck = Path(folder, f"{name}.sp")
+    deck.write_text(text)
+    print(f"model: simulating {name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    Path(folder, f"{name}.log").write_text(output)
+    trouble = SIMULATOR_TROUBLE.search(output)
+    if done.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck.name} ({reason}); see {name}.log")
+    return output
+
+
+def deck_head(title, header, netlist, pdk_root, extra=()):
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(pdk_root, STDCELL)}"']
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def analog_core():
+    """zr_analog from its SPICE file, with its includes dropped, since the cells come from the netlist under test."""
+    text = (ROOT / "spice/zr_analog.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+# Generator
+
+def generator(folder, head):
+    start, stop, step = GEN_TEMPS
+    control = [".control", "save vptat vref", f"dc temp {start} {stop} {step}",
+               "let count = length(v(vptat))", "let k = 0", "while k < count",
+               f"  let t_now = {start} + {step}*k", "  let p_now = v(vptat)[k]", "  let r_now = v(vref)[k]",
+               '  echo "gen temp=$&t_now vptat=$&p_now vref=$&r_now"', "  let k = k + 1", "end", ".endc", ".end"]
+    text = head + f'.include "{ROOT / "benches/model_gen.inc"}"\n' + "\n".join(control) + "\n"
+    output = ngspice(folder, "model_gen", text)
+    rows = [fields(line) for line in figure_lines(output, "gen")]
+    expected = len(range(start, stop + 1, step))
+    if len(rows) != expected or any(set(row) != {"temp", "vptat", "vref"} for row in rows):
+        raise BenchError(f"the generator run printed {len(rows)} complete points, not {expected}")
+    temps = np.array([row["temp"] for row in rows])
+    return temps, np.array([row["vptat"] for row in rows]), np.array([row["vref"] for row in rows])
+
+
+def quadratic(temps, volts):
+    """c0, c1, c2 of V(T) = c0 + c1 (T - 27) + c2 (T - 27)^2, and the largest residual."""
+    c2, c1, c0 = np.polyfit(temps - 27.0, volts, 2)
+    residual = np.max(np.abs(np.polyval([c2, c1, c0], temps - 27.0) - volts))
+    return (c0, c1, c2), residual
+
+
+def table_inputs(vptat, vref):
+    """Inputs spread over V_PTAT's range, and two close around V_REF's."""
+    ptat = np.geomspace(0.97 * vptat.min(), 1.03 * vptat.max(), PTAT_INPUTS)
+    ref = np.array([vref.min() * (1 - REF_SPREAD), vref.max() * (1 + REF_SPREAD)])
+    inputs = np.unique(np.round(np.concatenate([ptat, ref]), 5))
+    if len(inputs) != PTAT_INPUTS + 2:
+        raise BenchError(f"table inputs coincide: {inputs}")
+    return inputs
+
+
+# Channel table
+
+def rise_times(path, column, threshold):
+    """Interpolated rising crossings of one vector in a wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    time, volts = data[:, 2 * column], data[:, 2 * column + 1]
+    index = np.where((volts[:-1] < threshold) & (volts[1:] >= threshold))[0]
+    return time[index] + (threshold - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
+
+
+def mean_period(rises, skip, start=0.0, stop=np.inf):
+    """Period from a straight-line fit of rise time against rise number, over the rises
+    between start and stop less the first few. The rings pull each other's periods at
+    their beat rate, which the fit averages far better than the span between two edges."""
+    chosen = rises[(rises > start) & (rises < stop)][skip:]
+    if len(chosen) < 8:
+        raise BenchError(f"only {len(chosen)} ring edges in a measuring window, fewer than 8")
+    return np.polyfit(np.arange(len(chosen)), chosen, 1)[0]
+
+
+def pairings(count):
+    """Input pairs for rings A and B, one run each, so that both rings see every input while
+    their frequencies stay far apart, where they cannot lock."""
+    shift = count // 2
+    return [(index, (index + shift) % count) for index in range(count)]
+
+
+def channel_table(folder, head, inputs):
+    """Ring frequencies in MHz of the drawn pair at each table temperature and input."""
+    runs = pairings(len(inputs))
+    control = [".control", "let supply = @VDDA[dc]", "let half = supply/2"]
+    for temp_index, temp in enumerate(TABLE_TEMPS):
+        for run_index, (input_a, input_b) in enumerate(runs):
+            name = f"table_{temp_index}_{run_index}.txt"
+            control += ["destroy all", "delete all", "reset", f"option temp={temp}", f"option reltol={RELTOL}",
+                        f"alter VINA dc = {inputs[input_a]}", f"alter VINB dc = {inputs[input_b]}", "save clk_a clk_b",
+                        # size the run from its first periods, or stop at 40 us, which fails the run
+                        "stop when time > 1.5u", f"tran {STEP} 40u",
+                        "meas tran third_a when v(clk_a)=$&half rise=3", "meas tran third_b when v(clk_b)=$&half rise=3",
+                        "meas tran fifth_a when v(clk_a)=$&half rise=5", "meas tran fifth_b when v(clk_b)=$&half rise=5",
+                        "let slowest = (fifth_a - third_a)/2", "if fifth_b - third_b gt fifth_a - third_a",
+                        "  let slowest = (fifth_b - third_b)/2", "end", "let t_end = third_a + 10*slowest",
+                        "if third_b gt third_a", "  let t_end = third_b + 10*slowest", "end",
+                        "delete all", "stop when time > $&t_end", "resume",
+                        f"wrdata {name} v(clk_a) v(clk_b)", f'echo "table file={temp_index}.{run_index} half=$&half"']
+    control += [".endc", ".end"]
+    text = head + f'.include "{ROOT / "benches/model_pair.inc"}"\n' + "\n".join(control) + "\n"
+    output = ngspice(folder, "model_pair", text)
+    halves = [fields(line)["half"] for line in figure_lines(output, "table")]
+    if len(halves) != len(TABLE_TEMPS) * len(runs):
+        raise BenchError(f"the pair run wrote {len(halves)} tables, not {len(TABLE_TEMPS) * len(runs)}")
+
+    # Fit each ring's period after its fourth rise
+    table = np.zeros((2, len(TABLE_TEMPS), len(inputs)))
+    for temp_index in range(len(TABLE_TEMPS)):
+        for run_index, (input_a, input_b) in enumerate(runs):
+            path = Path(folder, f"table_{temp_index}_{run_index}.txt")
+            for ring, column in ((0, input_a), (1, input_b)):
+                period = mean_period(rise_times(path, ring, halves[0]), 4)
+                table[ring, temp_index, column] = 1e-6 / period
+            path.unlink()
+    if not np.all(table > 0) or np.any(np.diff(table, axis=2) <= 0):
+        raise BenchError("the channel table is incomplete or does not rise with input")
+    return table
+
+
+def write_parameters(path, wake_us, ptat, ref, inputs, table):
+    lines = ["# Model parameters from the block runs of this corner", f"wake_us {wake_us:.6g}",
+             "vptat " + " ".join(f"{value:.9g}" for value in ptat), "vref " + " ".join(f"{value:.9g}" for value in ref),
+             f"temps {len(TABLE_TEMPS)} " + " ".join(f"{temp:g}" for temp in TABLE_TEMPS),
+             f"inputs {len(inputs)} " + " ".join(f"{value:.6g}" for value in inputs)]
+    for ring, rows in zip(("freq_a", "freq_b"), table):
+        lines += [f"{ring} {temp:g} " + " ".join(f"{value:.8g}" for value in row) for temp, row in zip(TABLE_TEMPS, rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Analog core on transistors
+
+def core_ratios(folder, head):
+    """Swap-averaged ring frequency ratio of zr_analog at the check temperatures, and the wake-up delay."""
+    control = [".control", "let supply = @VDDA[dc]", "let half = supply/2",
+               # wake-up: PD_N rises at 0.2 us from the power-down state; stop at each ring's first edge
+               "save clk_a clk_b", "option temp=27", f"option reltol={RELTOL}",
+               "alter @VEN[pwl] = [ 0 0 0.2u 0 0.201u $&supply ]", "alter @VSW[pwl] = [ 0 0 1 0 ]",
+               "stop when time > 0.3u", f"tran {STEP} 30u", "delete all", "stop when v(clk_a) > $&half", "resume",
+               "delete all", "stop when v(clk_b) > $&half", "resume",
+               "meas tran first_a when v(clk_a)=$&half rise=1", "meas tran first_b when v(clk_b)=$&half rise=1",
+               "let wake_us = (first_a - 0.2u)*1e6", "if first_b gt first_a", "  let wake_us = (first_b - 0.2u)*1e6",
+               "end", 'echo "wake us=$&wake_us"']
+    for temp in CHECK_TEMPS:
+        control += [f'echo "model: analog core at {temp} C"', "destroy all", "delete all", "reset", f"option temp={temp}",
+                    f"option reltol={RELTOL}", "alter @VEN[pwl] = [ 0 $&supply 1 $&supply ]", "alter @VSW[pwl] = [ 0 0 1 0 ]", "save clk_a clk_b swap",
+                    "stop when time > 1.2u", f"tran {STEP} 40u",
+                    "meas tran third_a when v(clk_a)=$&half rise=3", "meas tran third_b when v(clk_b)=$&half rise=3",
+                    "meas tran fifth_a when v(clk_a)=$&half rise=5", "meas tran fifth_b when v(clk_b)=$&half rise=5",
+                    "let slowest = (fifth_a - third_a)/2", "if fifth_b - third_b gt fifth_a - third_a",
+                    "  let slowest = (fifth_b - third_b)/2", "end",
+                    # swap after 13 cycles of the slower ring, measure 6 of its cycles later, leave room after
+                    "let t_swap = third_a + 13*slowest", "if third_b gt third_a", "  let t_swap = third_b + 13*slowest",
+                    "end", "let t_swap_end = t_swap + 1e-9", "let t_second = t_swap + 6*slowest",
+                    "let t_end = t_second + 13*slowest",
+                    "alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $&supply ]", "delete all",
+                    "stop when time > $&t_end", "resume",
+                    "meas tran swap_seen when v(swap)=$&half rise=1",
+                    f"wrdata core_{CHECK_TEMPS.index(temp)}.txt v(clk_a) v(clk_b)",
+                    f'echo "core temp={temp} swap=$&swap_seen second=$&t_second half=$&half"']
+    control += [".endc", ".end"]
+    text = head + analog_core() + "\n" + f'.include "{ROOT / "benches/model_core.inc"}"\n' + "\n".join(control) + "\n"
+    output = ngspice(folder, "model_core", text)
+    wake = [fields(line) for line in figure_lines(output, "wake")]
+    rows = [fields(line) for line in figure_lines(output, "core")]
+    if len(wake) != 1 or "us" not in wake[0]:
+        raise BenchError("the core run printed no wake-up delay")
+    if len(rows) != len(CHECK_TEMPS) or any(set(row) != {"temp", "swap", "second", "half"} for row in rows):
+        raise BenchError(f"the core run printed {len(rows)} complete temperatures, not {len(CHECK_TEMPS)}")
+
+    # Fit both rings in each swap state: from the fifth rise to the swap, and after the gap
+    ratios = {}
+    for index, row in enumerate(rows):
+        path = Path(folder, f"core_{index}.txt")
+        rises = [rise_times(path, ring, row["half"]) for ring in (0, 1)]
+        before = [mean_period(edges, 4, stop=row["swap"]) for edges in rises]
+        after = [mean_period(edges, 0, start=row["second"]) for edges in rises]
+        ratios[row["temp"]] = (before[1] / before[0] + after[0] / after[1]) / 2
+        path.unlink()
+    return wake[0]["us"], ratios
+
+
+# Model with the control and the trim unit in Icarus
+
+def compile_model(folder):
+    binary = Path(folder, "zr_model_top.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-s", "zr_model_top", "-o", str(binary), *[str(ROOT / path) for path in RTL]],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on the model: {(done.stdout + done.stderr).strip()[:400]}")
+    return binary
+
+
+def model_code(binary, parameters, temp, gain_word=0, offset_word=0):
+    """Code and temperature word of the first 12-bit conversion at temp."""
+    command = ["vvp", "-n", str(binary), f"+model_params={parameters}", f"+temp_c={temp}", "+win=1",
+               f"+gain={gain_word}", f"+offset={offset_word}", "+conversions=1"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    codes = [fields(line.replace(" = ", "=")) for line in re.findall(r"(?m)^code = .*$", output)]
+    if done.returncode != 0 or re.search(r"(?i)fatal|error", output) or len(codes) != 1:
+        raise BenchError(f"the model run at {temp} C failed: {output.strip()[-400:]}")
+    last = codes[-1]
+    if last.get("code_win") != 1 or "code" not in last or "temp_word" not in last:
+        raise BenchError(f"the model run at {temp} C printed an unreadable code line")
+    word = int(last["temp_word"])
+    return int(last["code"]), word - 65536 if word >= 32768 else word
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"model: {', '.join(missing)} not set; run this through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    head = deck_head("ZARIN-RATIO model bench", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+    # Generator curves
+    temps, vptat, vref = generator(folder, head)
+    ptat, ptat_residual = quadratic(temps, vptat)
+    ref, ref_residual = quadratic(temps, vref)
+    print(f"model: V_PTAT {vptat.min():.4f} to {vptat.max():.4f} V, quadratic within {ptat_residual * 1e3:.3f} mV")
+    print(f"model: V_REF {vref.min():.4f} to {vref.max():.4f} V, quadratic within {ref_residual * 1e3:.3f} mV")
+
+    # Channel table and transistor ratios
+    inputs = table_inputs(vptat, vref)
+    table = channel_table(folder, head, inputs)
+    for ring, rows in zip("AB", table):
+        for temp, row in zip(TABLE_TEMPS, rows):
+            print(f"model: ring {ring} at {temp:g} C: " + ", ".join(f"{f:.4f} MHz at {v:.4f} V" for v, f in zip(inputs, row)))
+    wake_us, transistor = core_ratios(folder, head)
+    print(f"model: wake-up to the first ring edges {wake_us:.3f} us")
+    parameters = folder / "model.params"
+    write_parameters(parameters, wake_us, ptat, ref, inputs, table)
+
+    # Trim at 0 and 70 C
+    binary = compile_model(folder)
+    code_low, _ = model_code(binary, parameters, trim.TRIM_LOW_C)
+    code_high, _ = model_code(binary, parameters, trim.TRIM_HIGH_C)
+    gain_word, offset_word = trim.trim_words(code_low, 1, code_high, 1)
+    print(f"model: codes {code_low} at 0 C and {code_high} at 70 C give gain_word {gain_word}, offset_word {offset_word}")
+
+    # Sweep with the words applied
+    codes, errors = {}, {}
+    for temp in sorted(set(SWEEP_TEMPS) | set(CHECK_TEMPS)):
+        code, word = model_code(binary, parameters, temp, gain_word, offset_word)
+        codes[temp] = code
+        errors[temp] = word / trim.OFFSET_STEPS - temp
+        print(f"model: {temp:5.1f} C code {code:5d} reads {word / trim.OFFSET_STEPS:8.3f} C, error {errors[temp]:+.3f} C")
+    sweep_errors = [errors[temp] for temp in SWEEP_TEMPS]
+    steps = [codes[high] - codes[low] for low, high in zip(SWEEP_TEMPS, SWEEP_TEMPS[1:])]
+    if min(steps) <= 0:
+        raise BenchError("the model's code does not rise with temperature over the sweep")
+    step_c = SWEEP_TEMPS[1] - SWEEP_TEMPS[0]
+
+    # Model against transistors
+    differences = {}
+    for temp in CHECK_TEMPS:
+        model_ratio = codes[temp] / 2 ** CODE_BITS
+        differences[temp] = 100 * (model_ratio / transistor[temp] - 1)
+        print(f"model: {temp:5.1f} C ratio {model_ratio:.5f} model, {transistor[temp]:.5f} transistors, "
+              f"{differences[temp]:+.3f}%")
+
+    # Keep the sweep and the check for the datasheet's plots
+    with open(folder / "model_sweep.csv", "w") as sweep:
+        sweep.write("temp_c,code,reading_c,error_c\n")
+        for temp in sorted(codes):
+            sweep.write(f"{temp:g},{codes[temp]},{temp + errors[temp]:.4f},{errors[temp]:.4f}\n")
+    with open(folder / "model_check.csv", "w") as check:
+        check.write("temp_c,model_ratio,transistor_ratio,difference_pct\n")
+        for temp in CHECK_TEMPS:
+            check.write(f"{temp:g},{codes[temp] / 2 ** CODE_BITS:.6f},{transistor[temp]:.6f},{differences[temp]:.4f}\n")
+
+    print(f"trim_error_c = {max(abs(error) for error in sweep_errors):.4f}")
+    print(f"resolution_c = {max(step_c / step for step in steps):.5f}")
+    print(f"ratio_error_pct = {max(abs(difference) for difference in differences.values()):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, trim.TrimError, OSError) as error:
+        sys.exit(f"model: {error}")

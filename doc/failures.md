@@ -134,6 +134,33 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
 - **Ring ports in reverse.** d_cosim packs the first node of a vector into its most significant bit, so
   the control's outputs came out reversed until the macro listed both vectors MSB first.
 
+## Real-number model
+
+The first model bench took its channel table from one schematic channel (zr_gm into zr_vco, with its
+restorer). The model's ratio then ran 0.30 to 0.60% above the swap-averaged ratio of zr_analog at every
+check temperature (ratio_error_pct 0.598 at tt, limit 0.5). The generator was not the cause: the core's
+V_PTAT and V_REF, averaged while the rings ran, were within 0.05 mV of the generator alone. The rings were.
+The extracted rings run 14% slower than the schematic channel (7.13 against 8.26 MHz at V_PTAT, 27 C), and
+the wiring capacitance changes the shape of f(V) as well as its scale, so the schematic channel's ratio at
+the same two inputs (0.7062) lies 0.36% above the drawn pair's (0.7037). The table now comes from the
+drawn pair itself, both rings at once, and the difference fell to 0.06% at tt.
+
+Two effects of the simulator set how the bench measures:
+- A ring's period depends on the transient time step. One channel at 0.15 V, tt, gave 151.40, 149.83,
+  148.13 and 147.78 ns with steps of 10, 5, 2 and 1 ns. The table runs and the check runs therefore use
+  one step, so the model is compared with transistors simulated the same way. The span bench keeps its
+  2 ns step, and the spread and supply benches take ratios, in which this error largely cancels.
+- The tolerances matter as much. With reltol 5e-4 in place of 1e-4 (10 ns step, ff_hot) the drawn
+  pair's rings ran 1.6 to 2.8% slower in the table runs, and the core's ratio at 70 and 85 C moved by
+  0.4%, while the table's ratio moved less, so the model missed the core by 0.69%. Looser settings do not
+  cancel between the table and the check, because the core also holds the generator and the kit's
+  buffers. The model bench keeps reltol 1e-4 and a 5 ns step.
+- The two rings of the pair pull each other's periods by about 1.5% from cycle to cycle at their beat
+  rate. A period taken as the span between two edges over 8 to 12 cycles then scatters by 0.1 to 0.2%.
+  The model bench fits a straight line through every rise time in a window instead, and the spread bench
+  (12 periods a swap state, shortened from 30 for CI time) keeps the span, where the scatter is small
+  against the mismatch it measures.
+
 ## Attempts at missed limits
 
 ### ratio_spread (1-sigma of the untrimmed reading at 27 C, at most 4 C)
@@ -169,3 +196,28 @@ input needs a swing that does not follow the load's VGS (a clamped or replica-bi
 ring topology with its own spread and wake-up work. Attempt 2 therefore lowers the ratio with the
 divider. The channel tables predicted 0.897 at ff_hot, 85 C, with the 8-bit span at ss_cold falling from
 about 56 to 54 codes and the ratio at 27 C staying at 0.65 or more at every corner.
+
+### Logic supply current (project goal: VDDA during a conversion plus the logic's VDDD current, at most 20 uA)
+
+The flow estimates the logic's VDDD current from the typical library with the rings at their typical
+rates (7.2 and 10 MHz). With the control, its synchronisers, the code register and both clock muxes on
+the 10 MHz reference clock for the whole window, it was 67 uA, and the goal's sum about 76 uA.
+
+| Attempt | Change | flow.power_ua | Sum with span.idd_ua (8.53 uA) |
+|---|---|---|---|
+| 1 | area-driven synthesis, sg13g2_buf_2 and buf_4 in the clock tree | 44.3 | 52.8 |
+| 2 | control and its synchronisers on a gated reference clock that passes one edge in 16 while the control waits (every edge around window ends, swaps and publishing), the reference counter's own gate as the counting flag, the code register clocked only at a publish, the clock muxes' flops clocked only around a swap | 27.3 | 35.8 |
+| 3 | the clock tree without latency balancing, delay buffers or dummy loads, sg13g2_buf_1 and buf_2 only | 14.4 | 22.9 |
+
+The control of attempts 2 and 3 passed the control's RTL test (166 checks), the logic testbench and the
+reset test, and its planted fault was caught. In the whole-macro co-simulation (span bench, Verilator
+through d_cosim) it never raised DONE within 80 us in the first conversion, at -20 C at both tt and ff_hot
+(the runs were stopped there), so the cause lies
+between the event-driven model and the co-simulated netlist (the gated control clock, or the liveness
+taken from the PTAT clock mux) and was not found. The control stays as it was, and the goal is missed
+at 52.8 uA. What remains in attempt 3 is ring-rate power: both ripple counters (2.9 uW), the clock buffers
+on the ring nets (3.5 uW), the prescaler (1.3 uW), the gate latches (1.5 uW) and the PTAT gate
+synchroniser. Per-ring counters with no clock muxes, or a tree builder kept off the small ring-rate nets,
+are the next steps.
+
+
