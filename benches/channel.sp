@@ -56,7 +56,7 @@ foreach label 150 180 210 240 270 300
   save clk vdd i(VSENSE) xgm.fb
 
   * size the run from its first periods, or stop at 40 us, which then fails the run
-  stop when time > 0.8u
+  stop when time > 1.5u
   tran 5n 40u
   meas tran third when v(clk)=0.5 rise=3
   meas tran fifth when v(clk)=0.5 rise=5

@@ -4,7 +4,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 root=$PWD
-work=$root/build/flow
+# Work in a folder of each sign-off run, since a row without a corner list runs this once a corner
+work=$root/build/flow${SIGNOFF_CORNER:+/$SIGNOFF_CORNER}
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/zr_logic/base

@@ -26,39 +26,51 @@ power-down pin and a defined wake-up.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 12850cd (`signoff run` on both
-configurations), except the spread row, which comes from `signoff sim signoff/zarin_ratio.toml spread` on
-the same tree with the measurement room that the spread bench has now. Every analog block is simulated as
-transistors in ngspice, with the control co-simulated through Verilator where the bench holds the whole
-macro. The drawn pair (swap switches, both transconductors and both rings) is simulated from its
-extracted layout in every bench that holds it, and the other blocks from their schematics with estimated
-wire loads. The limits are the specification's. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C,
-slow passives) and ff_hot (ff, 1.3 V, 85 C, fast passives). The span bench converts at -20, 27 and 85 C
-at each corner's process and supply.
+The figures below come from the clean-clone CI run of commit b242a66 (`signoff run` on both
+configurations). Every analog block is simulated as transistors in ngspice, with the control
+co-simulated through Verilator where the bench holds the whole macro. The drawn pair (swap switches, both
+transconductors and both rings) is simulated from its extracted layout in every bench that holds it, and
+the other blocks from their schematics with estimated wire loads. The model rows come from the
+real-number model, whose parameters the model bench takes from block runs of the same corner. The limits
+are the specification's. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, slow passives) and
+ff_hot (ff, 1.3 V, 85 C, fast passives).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | 8-bit codes at -20, 27 and 85 C | rising | 154, 180, 212 | 143, 165, 197 | 168, 195, 229 | span | extracted pair |
 | Code span from -20 to 85 C, 8-bit window | at least 45 codes | 58 | 54 | 61 | span | extracted pair |
-| 1-sigma of the untrimmed reading at 27 C, 30 mismatch samples | at most 4 C | 1.73 C | | | spread | extracted pair |
+| Error after a two-point trim at 0 and 70 C, -20 to 85 C, 12-bit window | at most 2.0 C | 0.44 C | 0.94 C | 0.25 C | model | model |
+| Model ratio against the transistors' swap-averaged ratio, -20, 0, 27, 70 and 85 C | at most 0.5% | 0.17% | 0.12% | 0.38% | model | model and extracted pair |
+| Temperature step of one code, 12-bit window (stretch) | at most 0.1 C | 0.119 C | 0.132 C | 0.109 C | model | model |
+| 1-sigma of the untrimmed reading at 27 C, 30 mismatch samples | at most 4 C | 1.74 C | | | spread | extracted pair |
 | Average VDDA current over a conversion, 27 C | at most 20 uA | 8.53 uA | | | span | extracted pair |
 | Power-down current of the analog blocks, after reset and after EN falls in a window | at most 100 nA | | | 75.5, 77.5 nA | powerdown | extracted pair |
 | Enable edge to the first count | at most 20 us | 8.97 us | 11.85 us | 6.00 us | wakeup | extracted pair |
 | Lead of ring settling (1%) over the first count | at least 0 us | 4.33 us | 4.82 us | 1.14 us | wakeup | extracted pair |
 | Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.26, 1.97 us | 2.23, 2.84 us | 0.40, 0.68 us | startup | schematic |
 | Phase margin: transconductors at V_IN 0.18 and 0.31 V, zr_gen core follower | at least 45 deg | 73.8, 74.1, 62.1 | 76.8, 77.1, 66.8 | 70.2, 70.7, 59.0 | loop | schematic |
-| Reading shift between 1.1 and 1.3 V at 27 C, whole core | at most 2 C | 0.42 C | 0.35 C | 0.02 C | supply | extracted pair |
-| The same at the corner's own temperature (printed only) | | 0.42 C | 0.30 C | 3.46 C | supply | extracted pair |
-| Reading shift between 1.1 and 1.3 V at 27 C, pair alone | at most 2 C | 0.002 C | 0.017 C | 0.345 C | pair | extracted layout |
-| The same at the corner's own temperature (printed only) | | 0.002 C | 0.166 C | 8.03 C | pair | extracted layout |
+| Reading shift between 1.1 and 1.3 V at 27 C, whole core | at most 2 C | 0.40 C | 0.37 C | 0.14 C | supply | extracted pair |
+| The same at the corner's own temperature (printed only) | | 0.40 C | 0.30 C | 3.55 C | supply | extracted pair |
+| Reading shift between 1.1 and 1.3 V at 27 C, pair alone | at most 2 C | 0.002 C | 0.017 C | 0.341 C | pair | extracted layout |
+| The same at the corner's own temperature (printed only) | | 0.002 C | 0.164 C | 7.96 C | pair | extracted layout |
 | f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.828 | 0.770 | 0.895 | span | extracted pair |
-| Ring frequency against input, exponent (project stretch row) | at least 0.9 | 0.80 | 0.87 | 0.57 | channel | schematic |
+| Ring frequency against input, exponent (project stretch row) | at least 0.9 | 0.78 | 0.85 | 0.55 | channel | schematic |
+| Failed checks of the logic testbench around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | logic | RTL |
+| Failed checks of the control's sequence test; of the trim unit against the trim procedure | 0; 0 | 0; 0 | | | rtl, trim_rtl | RTL |
+| Worst setup and hold slack, slow and fast libraries, 5% derate; routing and antenna violations | at least 0 ns; 0 | 9.18, 0.114 ns; 0 | | | flow | routed logic |
+| Logic VDDD current at the typical ring rates (printed); leakage at 125 C (printed) | | 44.3 uA; 1.20 uA | | | flow | routed logic, library estimate |
+| Analog current plus logic current (project goal) | at most 20 uA | 52.8 uA: missed | | | span, flow | |
 
 The delta-VGS loops of zr_gen never reach a loop gain of 1, and the loop bench prints them as 180 deg.
 The drawn pair passes DRC and LVS (160 devices, 12 ports) and carries 946 fF of extracted wiring on
-19,946 um2, and the planted strap fault is caught by LVS (`doc/drawn_pair.md`). The rows of the
-specification that are not built or not met yet stand in `signoff/pending`, which `make test` prints with
-their reasons.
+19,946 um2 (`doc/drawn_pair.md`). Four planted faults are caught: a strap across one resistor segment
+of channel B (lvs), the bias start-up injector gated from PD_B (bias_startup), the n-well of one
+delta-VGS device of zr_gen on VDD (trim_error, through the model) and the PTAT gate opened from the first
+stage of its own synchroniser (logic_bench). The channel exponent at ss_cold was not measured in that
+run, because its first input needed a longer sizing run. The figure shown comes from `signoff sim
+signoff/zarin_ratio.toml channel --corner ss_cold` after the run was lengthened. What is not met stands in
+`signoff/pending`, which `make test` prints with the reasons, and `doc/datasheet.md` is the user's guide
+with the same figures.
 
 ## The drawn pair
 
@@ -70,13 +82,10 @@ VDDA and one VSS strap. `doc/drawn_pair.md` describes the floorplan, the checks 
 
 ## CI time
 
-That CI run took 38 minutes on 8 cores while up to six other simulations shared the machine. Its CPU time
-was not recorded, because `.ci/run` printed it from a subshell (since fixed, see `doc/failures.md`). The
-wall times of its single-threaded simulation runs add up to 259 minutes (spread 114, span 64, supply 27,
-pair 17, wakeup 17, channel 10, powerdown 9, the rest under a minute). On a loaded machine that sum is
-above the CPU time, but it is also above the budget of 150 CPU minutes for this stage, so the CI time is
-not shown to be within its budget yet. The spread bench alone took 68 CPU minutes for its 30 samples in
-a later `signoff sim` run. `.ci/run` prints its CPU time at the end of every run.
+The clean-clone CI run of commit b242a66 took 54 minutes on 8 cores and 204 CPU minutes, as `.ci/run`
+printed. The checks took 20 minutes of wall time and the planted faults 29, most of it the model bench
+run again at every corner for the zr_gen fault (about 14 CPU minutes a corner). Both figures miss their
+budget (200 CPU minutes and 30 minutes on 8 cores), and `signoff/pending` lists the CI time with them.
 
 ## Pins
 
