@@ -35,7 +35,6 @@ XLOAD clk_out clk vdd 0 sg13g2_buf_1
 .ic v(outp)=0
 
 .control
-save clk vdd i(VSENSE) xgm.fb
 let inputs = vector(6)
 let inputs[0] = 0.15
 let inputs[1] = 0.18

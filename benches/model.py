@@ -64,9 +64,9 @@ def ngspice(folder, name, text):
     return output
 
 
-def deck_head(title, header, netlist, pdk_root, extra=()):
+def deck_head(title, header, netlist, pdk_root):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(pdk_root, STDCELL)}"']
-    return "\n".join(lines + list(extra)) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def analog_core():
