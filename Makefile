@@ -12,7 +12,7 @@ RTL := rtl/zr_ctrl.sv rtl/zr_sync.sv rtl/zr_reset_sync.sv rtl/zr_clock_mux.sv rt
        rtl/zr_ripple.sv rtl/zr_toggle.sv
 VENV := build/venv
 CONFIG := signoff/zarin_ratio.toml
-CONFIGS := signoff/zr_pair.toml $(CONFIG)
+PAIR_CONFIG := signoff/zr_pair.toml
 JOBS ?= $(shell nproc)
 TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3 magic yosys openroad
 
@@ -113,11 +113,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# print the pending list whatever the verdicts, then fail if either configuration failed
+# Run the pair's configuration beside the macro's, its output kept until the macro's is done,
+# then print the pending list whatever the verdicts, and fail if either configuration failed
 signoff: all venv
-	status=0; for config in $(CONFIGS); do \
-	    PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=$$?; \
-	done; \
+	@mkdir -p build
+	status=0; \
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(PAIR_CONFIG) > build/signoff-pair.log 2>&1 & pair=$$!; \
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) || status=$$?; \
+	wait $$pair || status=$$?; \
+	cat build/signoff-pair.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # each block's shortest bench once at the crossing corners, outside CI
@@ -130,6 +134,13 @@ crossings: all venv
 locking: all venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/locking.toml locking --corner ff_hot \
 	    --at vref_in=0.2777 --at vptat_in=0.2309,0.2538,0.2680,0.2728,0.2753,0.2777 --at rsup_ohm=0,20 -j $(JOBS) --out build/locking
+
+# the supply and pair benches also at each extreme corner's own temperature, outside CI
+corner-temps: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) supply --corner ss_cold,ff_hot --at corner_runs=1 \
+	    -j $(JOBS) --out build/corner-temps/supply
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/zr_pair.toml pair --corner ss_cold,ff_hot --at corner_runs=1 \
+	    -j $(JOBS) --out build/corner-temps/pair
 
 test: tools all venv rtl-test python-test signoff
 

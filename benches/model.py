@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,11 @@ CODE_BITS = 12
 # settings do not cancel between the table and the check, so both keep these
 STEP = "5n"
 RELTOL = "1e-4"
+
+# Run the independent decks of a corner at once, each ngspice single-threaded. The table of
+# each temperature is split in two decks, so that no deck holds up the rest.
+WORKERS = len(os.sched_getaffinity(0))
+TABLE_PARTS = 2
 
 SIMULATOR_TROUBLE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|iteration limit|singular matrix|"
                                r"timestep too small|gmin stepping failed|source stepping failed|no such vector")
@@ -62,6 +68,18 @@ def ngspice(folder, name, text):
         reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed on {deck.name} ({reason}); see {name}.log")
     return output
+
+
+def run_all(function, calls):
+    """function(*arguments) for each key of calls, WORKERS at a time; the first failure ends
+    the rest that have not started, and is raised."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, arguments in calls.items()}
+        try:
+            return {key: future.result() for key, future in futures.items()}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def deck_head(title, header, netlist, pdk_root):
@@ -137,30 +155,35 @@ def pairings(count):
     return [(index, (index + shift) % count) for index in range(count)]
 
 
-def channel_table(folder, head, inputs):
-    """Ring frequencies in MHz of the drawn pair at each table temperature and input."""
-    runs = pairings(len(inputs))
+def table_deck(head, inputs, temp_index, part):
+    """One deck for one table temperature: a run for each input pairing in its part."""
+    temp = TABLE_TEMPS[temp_index]
     control = [".control", "let supply = @VDDA[dc]", "let half = supply/2"]
-    for temp_index, temp in enumerate(TABLE_TEMPS):
-        for run_index, (input_a, input_b) in enumerate(runs):
-            name = f"table_{temp_index}_{run_index}.txt"
-            control += ["destroy all", "delete all", "reset", f"option temp={temp}", f"option reltol={RELTOL}",
-                        f"alter VINA dc = {inputs[input_a]}", f"alter VINB dc = {inputs[input_b]}", "save clk_a clk_b",
-                        # size the run from its first periods, or stop at 40 us, which fails the run
-                        "stop when time > 1.5u", f"tran {STEP} 40u",
-                        "meas tran third_a when v(clk_a)=$&half rise=3", "meas tran third_b when v(clk_b)=$&half rise=3",
-                        "meas tran fifth_a when v(clk_a)=$&half rise=5", "meas tran fifth_b when v(clk_b)=$&half rise=5",
-                        "let slowest = (fifth_a - third_a)/2", "if fifth_b - third_b gt fifth_a - third_a",
-                        "  let slowest = (fifth_b - third_b)/2", "end", "let t_end = third_a + 10*slowest",
-                        "if third_b gt third_a", "  let t_end = third_b + 10*slowest", "end",
-                        "delete all", "stop when time > $&t_end", "resume",
-                        f"wrdata {name} v(clk_a) v(clk_b)", f'echo "table file={temp_index}.{run_index} half=$&half"']
+    for run_index, (input_a, input_b) in list(enumerate(pairings(len(inputs))))[part::TABLE_PARTS]:
+        name = f"table_{temp_index}_{run_index}.txt"
+        control += ["destroy all", "delete all", "reset", f"option temp={temp}", f"option reltol={RELTOL}",
+                    f"alter VINA dc = {inputs[input_a]}", f"alter VINB dc = {inputs[input_b]}", "save clk_a clk_b",
+                    # size the run from its first periods, or stop at 40 us, which fails the run
+                    "stop when time > 1.5u", f"tran {STEP} 40u",
+                    "meas tran third_a when v(clk_a)=$&half rise=3", "meas tran third_b when v(clk_b)=$&half rise=3",
+                    "meas tran fifth_a when v(clk_a)=$&half rise=5", "meas tran fifth_b when v(clk_b)=$&half rise=5",
+                    "let slowest = (fifth_a - third_a)/2", "if fifth_b - third_b gt fifth_a - third_a",
+                    "  let slowest = (fifth_b - third_b)/2", "end", "let t_end = third_a + 10*slowest",
+                    "if third_b gt third_a", "  let t_end = third_b + 10*slowest", "end",
+                    "delete all", "stop when time > $&t_end", "resume",
+                    f"wrdata {name} v(clk_a) v(clk_b)", f'echo "table file={temp_index}.{run_index} half=$&half"']
     control += [".endc", ".end"]
-    text = head + f'.include "{ROOT / "benches/model_pair.inc"}"\n' + "\n".join(control) + "\n"
-    output = ngspice(folder, "model_pair", text)
-    halves = [fields(line)["half"] for line in figure_lines(output, "table")]
+    return head + f'.include "{ROOT / "benches/model_pair.inc"}"\n' + "\n".join(control) + "\n"
+
+
+def channel_table(folder, inputs, outputs):
+    """Ring frequencies in MHz of the drawn pair at each table temperature and input, from the
+    outputs of the table decks."""
+    runs = pairings(len(inputs))
+    halves = [fields(line)["half"] for temp_index in range(len(TABLE_TEMPS)) for part in range(TABLE_PARTS)
+              for line in figure_lines(outputs[f"model_pair_{temp_index}_{part}"], "table")]
     if len(halves) != len(TABLE_TEMPS) * len(runs):
-        raise BenchError(f"the pair run wrote {len(halves)} tables, not {len(TABLE_TEMPS) * len(runs)}")
+        raise BenchError(f"the pair runs wrote {len(halves)} tables, not {len(TABLE_TEMPS) * len(runs)}")
 
     # Fit each ring's period after its fourth rise
     table = np.zeros((2, len(TABLE_TEMPS), len(inputs)))
@@ -188,43 +211,51 @@ def write_parameters(path, wake_us, ptat, ref, inputs, table):
 
 # Analog core on transistors
 
-def core_ratios(folder, head):
-    """Swap-averaged ring frequency ratio of zr_analog at the check temperatures, and the wake-up delay."""
+def wake_deck(head):
+    """PD_N rises at 0.2 us from the power-down state; stop at each ring's first edge."""
     control = [".control", "let supply = @VDDA[dc]", "let half = supply/2",
-               # wake-up: PD_N rises at 0.2 us from the power-down state; stop at each ring's first edge
                "save clk_a clk_b", "option temp=27", f"option reltol={RELTOL}",
                "alter @VEN[pwl] = [ 0 0 0.2u 0 0.201u $&supply ]", "alter @VSW[pwl] = [ 0 0 1 0 ]",
                "stop when time > 0.3u", f"tran {STEP} 30u", "delete all", "stop when v(clk_a) > $&half", "resume",
                "delete all", "stop when v(clk_b) > $&half", "resume",
                "meas tran first_a when v(clk_a)=$&half rise=1", "meas tran first_b when v(clk_b)=$&half rise=1",
                "let wake_us = (first_a - 0.2u)*1e6", "if first_b gt first_a", "  let wake_us = (first_b - 0.2u)*1e6",
-               "end", 'echo "wake us=$&wake_us"']
-    for temp in CHECK_TEMPS:
-        control += [f'echo "model: analog core at {temp} C"', "destroy all", "delete all", "reset", f"option temp={temp}",
-                    f"option reltol={RELTOL}", "alter @VEN[pwl] = [ 0 $&supply 1 $&supply ]", "alter @VSW[pwl] = [ 0 0 1 0 ]", "save clk_a clk_b swap",
-                    "stop when time > 1.2u", f"tran {STEP} 40u",
-                    "meas tran third_a when v(clk_a)=$&half rise=3", "meas tran third_b when v(clk_b)=$&half rise=3",
-                    "meas tran fifth_a when v(clk_a)=$&half rise=5", "meas tran fifth_b when v(clk_b)=$&half rise=5",
-                    "let slowest = (fifth_a - third_a)/2", "if fifth_b - third_b gt fifth_a - third_a",
-                    "  let slowest = (fifth_b - third_b)/2", "end",
-                    # swap after 13 cycles of the slower ring, measure 6 of its cycles later, leave room after
-                    "let t_swap = third_a + 13*slowest", "if third_b gt third_a", "  let t_swap = third_b + 13*slowest",
-                    "end", "let t_swap_end = t_swap + 1e-9", "let t_second = t_swap + 6*slowest",
-                    "let t_end = t_second + 13*slowest",
-                    "alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $&supply ]", "delete all",
-                    "stop when time > $&t_end", "resume",
-                    "meas tran swap_seen when v(swap)=$&half rise=1",
-                    f"wrdata core_{CHECK_TEMPS.index(temp)}.txt v(clk_a) v(clk_b)",
-                    f'echo "core temp={temp} swap=$&swap_seen second=$&t_second half=$&half"']
-    control += [".endc", ".end"]
-    text = head + analog_core() + "\n" + f'.include "{ROOT / "benches/model_core.inc"}"\n' + "\n".join(control) + "\n"
-    output = ngspice(folder, "model_core", text)
-    wake = [fields(line) for line in figure_lines(output, "wake")]
-    rows = [fields(line) for line in figure_lines(output, "core")]
+               "end", 'echo "wake us=$&wake_us"', ".endc", ".end"]
+    return head + analog_core() + "\n" + f'.include "{ROOT / "benches/model_core.inc"}"\n' + "\n".join(control) + "\n"
+
+
+def core_deck(head, temp_index):
+    """Both swap states of zr_analog at one check temperature."""
+    temp = CHECK_TEMPS[temp_index]
+    control = [".control", "let supply = @VDDA[dc]", "let half = supply/2",
+               f"option temp={temp}", f"option reltol={RELTOL}", "save clk_a clk_b swap",
+               "alter @VEN[pwl] = [ 0 $&supply 1 $&supply ]", "alter @VSW[pwl] = [ 0 0 1 0 ]",
+               "stop when time > 1.2u", f"tran {STEP} 40u",
+               "meas tran third_a when v(clk_a)=$&half rise=3", "meas tran third_b when v(clk_b)=$&half rise=3",
+               "meas tran fifth_a when v(clk_a)=$&half rise=5", "meas tran fifth_b when v(clk_b)=$&half rise=5",
+               "let slowest = (fifth_a - third_a)/2", "if fifth_b - third_b gt fifth_a - third_a",
+               "  let slowest = (fifth_b - third_b)/2", "end",
+               # swap after 13 cycles of the slower ring, measure 6 of its cycles later, leave room after
+               "let t_swap = third_a + 13*slowest", "if third_b gt third_a", "  let t_swap = third_b + 13*slowest",
+               "end", "let t_swap_end = t_swap + 1e-9", "let t_second = t_swap + 6*slowest",
+               "let t_end = t_second + 13*slowest",
+               "alter @VSW[pwl] = [ 0 0 $&t_swap 0 $&t_swap_end $&supply ]", "delete all",
+               "stop when time > $&t_end", "resume",
+               "meas tran swap_seen when v(swap)=$&half rise=1",
+               f"wrdata core_{temp_index}.txt v(clk_a) v(clk_b)",
+               f'echo "core temp={temp} swap=$&swap_seen second=$&t_second half=$&half"', ".endc", ".end"]
+    return head + analog_core() + "\n" + f'.include "{ROOT / "benches/model_core.inc"}"\n' + "\n".join(control) + "\n"
+
+
+def core_ratios(folder, outputs):
+    """Swap-averaged ring frequency ratio of zr_analog at the check temperatures, and the wake-up
+    delay, from the outputs of the core decks."""
+    wake = [fields(line) for line in figure_lines(outputs["model_wake"], "wake")]
+    rows = [fields(line) for index in range(len(CHECK_TEMPS)) for line in figure_lines(outputs[f"model_core_{index}"], "core")]
     if len(wake) != 1 or "us" not in wake[0]:
-        raise BenchError("the core run printed no wake-up delay")
+        raise BenchError("the wake-up run printed no wake-up delay")
     if len(rows) != len(CHECK_TEMPS) or any(set(row) != {"temp", "swap", "second", "half"} for row in rows):
-        raise BenchError(f"the core run printed {len(rows)} complete temperatures, not {len(CHECK_TEMPS)}")
+        raise BenchError(f"the core runs printed {len(rows)} complete temperatures, not {len(CHECK_TEMPS)}")
 
     # Fit both rings in each swap state: from the fifth rise to the swap, and after the gap
     ratios = {}
@@ -280,13 +311,18 @@ def main():
     print(f"model: V_PTAT {vptat.min():.4f} to {vptat.max():.4f} V, quadratic within {ptat_residual * 1e3:.3f} mV")
     print(f"model: V_REF {vref.min():.4f} to {vref.max():.4f} V, quadratic within {ref_residual * 1e3:.3f} mV")
 
-    # Channel table and transistor ratios
+    # Channel table and transistor ratios, the longest decks first
     inputs = table_inputs(vptat, vref)
-    table = channel_table(folder, head, inputs)
+    decks = {f"model_pair_{index}_{part}": table_deck(head, inputs, index, part)
+             for index in range(len(TABLE_TEMPS)) for part in range(TABLE_PARTS)}
+    decks |= {f"model_core_{index}": core_deck(head, index) for index in range(len(CHECK_TEMPS))}
+    decks["model_wake"] = wake_deck(head)
+    outputs = run_all(ngspice, {name: (folder, name, text) for name, text in decks.items()})
+    table = channel_table(folder, inputs, outputs)
     for ring, rows in zip("AB", table):
         for temp, row in zip(TABLE_TEMPS, rows):
             print(f"model: ring {ring} at {temp:g} C: " + ", ".join(f"{f:.4f} MHz at {v:.4f} V" for v, f in zip(inputs, row)))
-    wake_us, transistor = core_ratios(folder, head)
+    wake_us, transistor = core_ratios(folder, outputs)
     print(f"model: wake-up to the first ring edges {wake_us:.3f} us")
     parameters = folder / "model.params"
     write_parameters(parameters, wake_us, ptat, ref, inputs, table)
@@ -300,8 +336,10 @@ def main():
 
     # Sweep with the words applied
     codes, errors = {}, {}
-    for temp in sorted(set(SWEEP_TEMPS) | set(CHECK_TEMPS)):
-        code, word = model_code(binary, parameters, temp, gain_word, offset_word)
+    temps = sorted(set(SWEEP_TEMPS) | set(CHECK_TEMPS))
+    results = run_all(model_code, {temp: (binary, parameters, temp, gain_word, offset_word) for temp in temps})
+    for temp in temps:
+        code, word = results[temp]
         codes[temp] = code
         errors[temp] = word / trim.OFFSET_STEPS - temp
         print(f"model: {temp:5.1f} C code {code:5d} reads {word / trim.OFFSET_STEPS:8.3f} C, error {errors[temp]:+.3f} C")

@@ -1,4 +1,4 @@
-ZARIN-RATIO pair: swap-averaged ring frequency ratio of zr_pair at 1.1 and 1.3 V, 27 C at every corner's process
+ZARIN-RATIO pair: swap-averaged ring frequency ratio of zr_pair at 1.1 and 1.3 V, 27 C and, with corner_runs=1, the corner temperature
 .include ../spice/zr_pair.spice
 .include ../build/netlist/zr_bias.spice
 .include ../build/netlist/zr_restore.spice
@@ -8,6 +8,11 @@ ZARIN-RATIO pair: swap-averaged ring frequency ratio of zr_pair at 1.1 and 1.3 V
 * supply, altered per run, and the corner temperature read back
 VDDA vdda 0 {vdd}
 BTEMP temp_node 0 V={temper}
+
+* Run the corner temperature as well only when asked (make corner-temps), because the
+* row is at 27 C and the extra runs double the bench's time
+.param corner_runs=0
+BRUNS runs_node 0 V={corner_runs}
 
 * typical generator outputs at 27 C, through the generator's output resistance
 VPTAT_SRC vptat_src 0 0.1964
@@ -46,16 +51,21 @@ XLOAD_B clk_b_out clk_b vdda 0 sg13g2_buf_1
 .ic v(ring_p_a)=0 v(ring_p_b)=0
 
 .control
-save temp_node
+save temp_node runs_node
 op
 let corner_temp = v(temp_node)
+let corner_runs = v(runs_node)
 set corner_celsius = $&corner_temp
+set temps = ( 27 )
+if corner_runs gt 0.5 and abs(corner_temp - 27) gt 0.01
+  set temps = ( 27 $corner_celsius )
+end
 
 * keep the results where destroy cannot reach them
 setplot const
 let ratios = vector(4)
 let k = 0
-foreach celsius 27 $corner_celsius
+foreach celsius $temps
   foreach supply 1.1 1.3
     echo "pair: both swap states at $supply V, $celsius C"
     destroy all
@@ -113,10 +123,12 @@ foreach celsius 27 $corner_celsius
   end
 end
 
-* reading shift through the conversion gain; the row is at 27 C, the corner temperature is printed beside it
+* reading shift through the conversion gain; the row is at 27 C, the corner temperature is printed beside it when run
 let shift_c = abs(ratios[1] - ratios[0])*$gain_value
-let shift_corner_c = abs(ratios[3] - ratios[2])*$gain_value
 echo "shift_c = $&shift_c"
-echo "shift_corner_c = $&shift_corner_c"
+if k gt 2
+  let shift_corner_c = abs(ratios[3] - ratios[2])*$gain_value
+  echo "shift_corner_c = $&shift_corner_c"
+end
 .endc
 .end

@@ -4,8 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 root=$PWD
-# Work in a folder of each sign-off run, since a row without a corner list runs this once a corner
-work=$root/build/flow${SIGNOFF_CORNER:+/$SIGNOFF_CORNER}
+work=$root/build/flow
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/zr_logic/base
@@ -14,6 +13,19 @@ openroad=$flow_home/../tools/install/OpenROAD/bin/openroad
 export FLOW_HOME=$flow_home
 
 mkdir -p "$work/hooks"
+
+# Hold the folder for this run alone. Sign-off starts this once a corner at the same time,
+# because a row without a corner list runs once a corner, and the flow does not depend on the
+# corner, so a later run reads the figures that an earlier one made from the same sources.
+exec 9> "$work/.lock"
+flock 9
+stamp=$(cat flow/run.sh flow/config.mk flow/constraint.sdc rtl/*.sv <(echo "$flow_home") | sha256sum | cut -d' ' -f1)
+if [ -s "$work/figures.out" ] && [ "$(cat "$work/stamp" 2> /dev/null)" = "$stamp" ]; then
+    echo "flow: figures of the flow run in $work, made from the same sources"
+    cat "$work/figures.out"
+    exit 0
+fi
+rm -f "$work/stamp" "$work/figures.out"
 
 # Write the flow's hooks
 cat > "$work/hooks/make_tracks.tcl" <<'EOF'
@@ -145,4 +157,6 @@ awk '
         printf "leakage_na = %s\n", value["leakage_na"]
         printf "power_ua = %s\n", value["power_ua"]
     }
-' "$work/figures.txt"
+' "$work/figures.txt" > "$work/figures.out"
+echo "$stamp" > "$work/stamp"
+cat "$work/figures.out"

@@ -50,9 +50,9 @@ ff_hot (ff, 1.3 V, 85 C, fast passives).
 | Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.26, 1.97 us | 2.23, 2.84 us | 0.40, 0.68 us | startup | schematic |
 | Phase margin: transconductors at V_IN 0.18 and 0.31 V, zr_gen core follower | at least 45 deg | 73.8, 74.1, 62.1 | 76.8, 77.1, 66.8 | 70.2, 70.7, 59.0 | loop | schematic |
 | Reading shift between 1.1 and 1.3 V at 27 C, whole core | at most 2 C | 0.40 C | 0.37 C | 0.14 C | supply | extracted pair |
-| The same at the corner's own temperature (printed only) | | 0.40 C | 0.30 C | 3.55 C | supply | extracted pair |
+| The same at the corner's own temperature (`make corner-temps`, outside CI) | | | 0.30 C | 3.55 C | supply | extracted pair |
 | Reading shift between 1.1 and 1.3 V at 27 C, pair alone | at most 2 C | 0.002 C | 0.017 C | 0.341 C | pair | extracted layout |
-| The same at the corner's own temperature (printed only) | | 0.002 C | 0.164 C | 7.96 C | pair | extracted layout |
+| The same at the corner's own temperature (`make corner-temps`, outside CI) | | | 0.164 C | 7.96 C | pair | extracted layout |
 | f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.828 | 0.770 | 0.895 | span | extracted pair |
 | Ring frequency against input, exponent (project stretch row) | at least 0.9 | 0.78 | 0.85 | 0.55 | channel | schematic |
 | Failed checks of the logic testbench around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | logic | RTL |
@@ -122,6 +122,7 @@ make gds        # draws the VCO pair into build/gds/zr_pair.gds
 make picture    # renders doc/zr_pair.png from the drawn pair
 make crossings  # each block's shortest bench at the crossing corners of sweeps/crossings.toml
 make locking    # the extracted pair near equal ring frequencies behind a supply resistance
+make corner-temps  # the supply and pair benches also at the extreme corners' own temperatures
 make words      # the default conversion words, from the ratio bench at tt through trim/trim.py
 make flow       # zr_ctrl and zr_trim through the stock OpenROAD flow into build/flow
 make plots      # the datasheet's curves from the last sign-off run in build/signoff/zarin_ratio
