@@ -160,6 +160,13 @@ Two effects of the simulator set how the bench measures:
   The model bench fits a straight line through every rise time in a window instead, and the spread bench
   (12 periods a swap state, shortened from 30 for CI time) keeps the span, where the scatter is small
   against the mismatch it measures.
+- A cheaper table missed by more. One input at the middle of V_REF's range in place of two around it,
+  and runs sized after 0.9 us in place of 1.5 us, which cut the ff_hot runs from 1.5 to about 1.15 us,
+  moved model_agreement from 0.377 to 0.458% at ff_hot and from 0.17 to 0.32% at tt (`signoff sim
+  signoff/zarin_ratio.toml model`, all three corners). Refitting the rise times of one table deck at
+  ff_hot, 85 C, over 8 edges in place of 9 moved single periods by up to 0.23% against a fit
+  over 15 to 19 edges, where the bench's own window stays within 0.09%. The model bench keeps its
+  table, and runs its 15 decks at once instead (a corner in 2.7 minutes on 8 cores, 16 CPU minutes).
 
 ## Attempts at missed limits
 
