@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-RTL := rtl/zr_ctrl.sv rtl/zr_sync.sv rtl/zr_reset_sync.sv rtl/zr_clock_mux.sv rtl/zr_clock_gate.sv \
+RTL := rtl/zr_ctrl.sv rtl/zr_sync.sv rtl/zr_clock_mux.sv rtl/zr_clock_gate.sv \
        rtl/zr_ripple.sv rtl/zr_toggle.sv
 VENV := build/venv
 CONFIG := signoff/zarin_ratio.toml

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "trim"))
 import trim  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-RTL = ["rtl/zr_ctrl.sv", "rtl/zr_sync.sv", "rtl/zr_reset_sync.sv", "rtl/zr_clock_mux.sv", "rtl/zr_clock_gate.sv",
+RTL = ["rtl/zr_ctrl.sv", "rtl/zr_sync.sv", "rtl/zr_clock_mux.sv", "rtl/zr_clock_gate.sv",
        "rtl/zr_ripple.sv", "rtl/zr_toggle.sv", "rtl/zr_trim.sv", "model/zr_analog_model.sv", "model/zr_model_top.sv"]
 
 # Table temperatures lie off the check points, so that the check sees the interpolation

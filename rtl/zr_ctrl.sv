@@ -28,63 +28,78 @@ module zr_ctrl (
 
     state_t      state;
     logic        active;
-    logic        ref_clk, ptat_clk;
-    logic        ref_rst_n, ptat_rst_n, a_rst_n, b_rst_n;
+    logic        ref_clk, ptat_clk, control_clk, code_clk;
+    logic        control_wake;
     logic        en_sync, win_sync, live_sync, ack_sync;
     logic        window;
     logic        second_half;
     logic        counting;
+    logic        ref_enable, ref_done;
     logic        clear;
     logic        live_seen, live_last;
     logic [6:0]  wait_count;
-    logic [10:0] ref_count;
+    logic [12:0] ref_count;
     logic [12:0] ptat_count;
     logic        ptat_gate, ptat_live, ptat_full;
-    logic        ref_last;
 
     // Keep the rings running until a stop request is taken, so that a code
     // being published is never cut short by an EN edge.
     assign ana_en = en | active;
     assign busy   = (state == COUNT) || (state == CLOSE) || (state == GAP) || (state == PUBLISH);
 
-    // Reset synchronisers of the ring clocks
-    zr_reset_sync a_sync (.clk(clk_a), .rst_n(rst_n), .sync_rst_n(a_rst_n));
-    zr_reset_sync b_sync (.clk(clk_b), .rst_n(rst_n), .sync_rst_n(b_rst_n));
-
-    // Route the ring carrying V_REF to the reference side
+    // Route the ring carrying V_REF to the reference side. Reset reaches
+    // the mux flops without a synchroniser: a flop whose input is high at
+    // the release is a synchroniser's first stage, and both outputs stay
+    // low until a mux has seen its own ring, so no other flop can see a
+    // clock edge near the release.
     zr_clock_mux ref_mux (
         .select_a(swap), .clk_a(clk_a), .clk_b(clk_b),
-        .a_rst_n(a_rst_n), .b_rst_n(b_rst_n), .clk(ref_clk)
+        .a_rst_n(rst_n), .b_rst_n(rst_n), .clk(ref_clk)
     );
     zr_clock_mux ptat_mux (
         .select_a(~swap), .clk_a(clk_a), .clk_b(clk_b),
-        .a_rst_n(a_rst_n), .b_rst_n(b_rst_n), .clk(ptat_clk)
+        .a_rst_n(rst_n), .b_rst_n(rst_n), .clk(ptat_clk)
     );
 
-    zr_reset_sync ref_sync  (.clk(ref_clk),  .rst_n(rst_n), .sync_rst_n(ref_rst_n));
-    zr_reset_sync ptat_sync (.clk(ptat_clk), .rst_n(rst_n), .sync_rst_n(ptat_rst_n));
+    // EN is watched at every reference edge, so a stop is seen at once
+    zr_sync en_s (.clk(ref_clk), .rst_n(rst_n), .d(en), .q(en_sync));
 
-    // Synchronise inputs into the reference domain
-    zr_sync en_s   (.clk(ref_clk), .rst_n(ref_rst_n), .d(en),        .q(en_sync));
-    zr_sync win_s  (.clk(ref_clk), .rst_n(ref_rst_n), .d(win),       .q(win_sync));
-    zr_sync live_s (.clk(ref_clk), .rst_n(ref_rst_n), .d(ptat_live), .q(live_sync));
-    zr_sync ack_s  (.clk(ref_clk), .rst_n(ref_rst_n), .d(ptat_gate), .q(ack_sync));
-
-    // Reference counter, 11-bit ripple, clocked only while counting
-    zr_ripple #(.WIDTH(11)) ref_counter (
-        .clk(ref_clk), .enable(counting), .clear(clear), .rst_n(ref_rst_n), .count(ref_count)
-    );
-
-    // The count flag falls on the edge that completes the half window.
-    // ref_count holds N-1 ahead of that edge, so only its low bits are decoded.
+    // Reference counter, 13-bit ripple. It runs on through the second half,
+    // so a half window ends when the count first reaches N or 2N.
     always_comb begin
-        if (window) ref_last = &ref_count[10:0];
-        else        ref_last = &ref_count[6:0];
+        unique case ({window, second_half})
+            2'b00:   ref_done = ref_count[7];
+            2'b01:   ref_done = ref_count[8];
+            2'b10:   ref_done = ref_count[11];
+            default: ref_done = ref_count[12];
+        endcase
     end
 
+    // The counter stops itself on the edge that completes the half window,
+    // and the PTAT gate follows this enable rather than the count flag.
+    assign ref_enable = counting & ~ref_done;
+
+    zr_ripple #(.WIDTH(13)) ref_counter (
+        .clk(ref_clk), .enable(ref_enable), .clear(clear), .rst_n(rst_n), .count(ref_count)
+    );
+
+    // Control clock. While counting, the control takes only the edges where
+    // the low four bits of the count read 7, which watch WIN and never meet
+    // the edge that sets ref_done. Every edge passes until the PTAT gate is
+    // seen open, so that CLOSE never reads a stale acknowledge, and again
+    // once the count stops or EN is seen low.
+    assign control_wake = ~counting | ref_done | ~en_sync | ~ack_sync | (ref_count[3:0] == 4'd7);
+
+    zr_clock_gate control_gate (.clk(ref_clk), .enable(control_wake), .gated_clk(control_clk));
+
+    // Synchronise the other inputs into the control domain
+    zr_sync win_s  (.clk(control_clk), .rst_n(rst_n), .d(win),       .q(win_sync));
+    zr_sync live_s (.clk(control_clk), .rst_n(rst_n), .d(ptat_live), .q(live_sync));
+    zr_sync ack_s  (.clk(control_clk), .rst_n(rst_n), .d(ptat_gate), .q(ack_sync));
+
     // Conversion sequence
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
+    always_ff @(posedge control_clk or negedge rst_n) begin
+        if (!rst_n) begin
             state       <= IDLE;
             active      <= 1'b0;
             swap        <= 1'b0;
@@ -132,7 +147,7 @@ module zr_ctrl (
                         counting <= 1'b0;
                         clear    <= 1'b1;
                         state    <= CLOSE;
-                    end else if (ref_last) begin
+                    end else if (ref_done) begin
                         counting <= 1'b0;
                         state    <= CLOSE;
                     end
@@ -189,33 +204,36 @@ module zr_ctrl (
         end
     end
 
-    // Output register, loaded from the frozen PTAT count
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    // Output register, clocked only at a publish from the frozen PTAT count
+    zr_clock_gate code_gate (.clk(control_clk), .enable(state == PUBLISH), .gated_clk(code_clk));
+
+    always_ff @(posedge code_clk or negedge rst_n) begin
         if (!rst_n) begin
             code     <= '0;
             code_win <= 1'b0;
             done     <= 1'b0;
-        end else if (state == PUBLISH) begin
+        end else begin
             code     <= ptat_count;
             code_win <= window;
             done     <= ~done;
         end
     end
 
-    // PTAT side: the gate follows the count flag through one synchroniser
-    // for both edges, so the PTAT window spans exactly the reference count.
-    zr_sync gate_s (.clk(ptat_clk), .rst_n(ptat_rst_n), .d(counting), .q(ptat_gate));
+    // PTAT side: the gate follows the reference enable through one
+    // synchroniser for both edges, so the PTAT window spans exactly the
+    // reference count.
+    zr_sync gate_s (.clk(ptat_clk), .rst_n(rst_n), .d(ref_enable), .q(ptat_gate));
 
-    always_ff @(posedge ptat_clk or negedge ptat_rst_n) begin
-        if (!ptat_rst_n) ptat_live <= 1'b0;
-        else             ptat_live <= ~ptat_live;
+    always_ff @(posedge ptat_clk or negedge rst_n) begin
+        if (!rst_n) ptat_live <= 1'b0;
+        else        ptat_live <= ~ptat_live;
     end
 
     // Saturate at 8191 instead of wrapping
     assign ptat_full = &ptat_count;
 
     zr_ripple #(.WIDTH(13)) ptat_counter (
-        .clk(ptat_clk), .enable(ptat_gate & ~ptat_full), .clear(clear), .rst_n(ptat_rst_n), .count(ptat_count)
+        .clk(ptat_clk), .enable(ptat_gate & ~ptat_full), .clear(clear), .rst_n(rst_n), .count(ptat_count)
     );
 
 endmodule
