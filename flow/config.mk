@@ -10,8 +10,8 @@ export HOOK_DIR     = $(WORK_HOME)/hooks
 # Sources, read by slang
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1
-export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, zr_logic.sv zr_ctrl.sv zr_sync.sv zr_reset_sync.sv \
-    zr_clock_mux.sv zr_clock_gate.sv zr_ripple.sv zr_toggle.sv zr_trim.sv)
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, zr_logic.sv zr_ctrl.sv zr_sync.sv zr_clock_mux.sv \
+    zr_clock_gate.sv zr_ripple.sv zr_toggle.sv zr_trim.sv)
 export SDC_FILE  = $(FLOW_DIR)/constraint.sdc
 export LOGIC_SDC = $(SDC_FILE)
 
@@ -28,11 +28,8 @@ export PLACE_DENSITY    = 0.6
 export CORE_MARGIN      = 17.5
 export MAKE_TRACKS      = $(HOOK_DIR)/make_tracks.tcl
 
-# Clock tree, repaired once the mux clocks exist
-# Small clock buffers, because the tree runs at the ring rate for the whole window
-export CTS_BUF_LIST           = sg13g2_buf_2 sg13g2_buf_4
-export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
+# Clock nets without a tree, repaired once the mux clocks exist
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(HOOK_DIR)/post_cts.tcl
 

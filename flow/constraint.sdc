@@ -65,10 +65,12 @@ proc stage_flop {counter index} {
     return [logic_cells "^control\\.${counter}\\.stage\\\\?\\\[$index\\\\?\\\]\\.flop\\."]
 }
 
-# The PTAT count feeds its own gate's latch through ptat_full, and the loop
-# through the latch's D to Q arc hangs the generated clock search. The arc is
-# cut, and the latch's setup check at its closing edge still bounds the enable.
-set_disable_timing -from D -to Q [logic_cells {^control\.ptat_counter\.gate\.enable_latched}]
+# Each counter feeds its own gate's latch (through ptat_full and ref_done), and
+# the control feeds its own gate's latch through the count flag. The loops
+# through the latches' D to Q arcs hang the generated clock search, so the
+# arcs are cut. Each latch's setup check at its closing edge still bounds
+# the enable.
+set_disable_timing -from D -to Q [logic_cells {^control\.(ptat_counter\.gate|ref_counter\.gate|control_gate)\.enable_latched}]
 
 # Static and asynchronous inputs
 # gain and offset are static trim words that reach only the combinational
@@ -97,7 +99,7 @@ set_false_path -hold -to [get_pins -of_objects [concat $ref_stages $ptat_stages]
 # is built.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set swap_groups {a {} b {}}
-    foreach {counter mux width} {ref_counter ref_mux 11 ptat_counter ptat_mux 13} {
+    foreach {counter mux width} {ref_counter ref_mux 13 ptat_counter ptat_mux 13} {
         # The latch and the first stage see the ring clock in phase, so each
         # gate's inversions give the sense of its generated clock.
         lassign [clock_gate_pin [lindex [logic_pins "^control\\.${counter}\\.gate\\.enable_latched" GATE_N] 0]] mux_pin mux_inverted
@@ -125,6 +127,15 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
             set add -add
             dict lappend swap_groups [expr {($mux eq "ref_mux") == ($ring eq "a") ? "a" : "b"}] {*}$names
         }
+    }
+
+    # Power runs take the control clock at one reference edge in 16, its rate
+    # while the counters run, with ring B carrying V_REF. The power engine
+    # would otherwise carry the reference clock's activity through the gate.
+    if {[info exists ::ring_periods]} {
+        lassign [clock_gate_pin [lindex [logic_pins {^control\.counting} CLK] 0]] control_pin control_inverted
+        set duty [expr {$control_inverted ? 31.0 / 32.0 : 1.0 / 32.0}]
+        set_power_activity -pins $control_pin -density [expr {2.0 / (16.0 * [lindex $::ring_periods 1])}] -duty $duty
     }
 
     # The reference side runs from one ring while the PTAT side runs from the other
