@@ -98,14 +98,36 @@ if {$::env(REPORT_MODE) eq "timing"} {
     # Each ripple stage toggles once per period of its own clock. The
     # generated clocks get their periods only here, so update them first.
     sta::update_generated_clks
-    foreach {counter clock width} {ref_counter ref_mux_b_gate 11 ptat_counter ptat_mux_a_gate 13} {
+    set counters {ref_counter ref_mux_b_gate 13 ptat_counter ptat_mux_a_gate 13}
+    foreach {counter clock width} $counters {
         for {set index 0} {$index < $width} {incr index} {
             set q [get_pins -of_objects [stage_flop $counter $index] -filter "name == Q"]
             set_power_activity -pins $q -activity [expr {1.0 / (1 << $index)}] -clock [get_clocks $clock]
         }
     }
     report_power
-    puts "typ power_ua = [format %.2f [expr {[lindex [sta::design_power [sta::cmd_scene]] 3] / 1.2 * 1e6}]]"
+    set counting_ua [expr {[lindex [sta::design_power [sta::cmd_scene]] 3] / 1.2 * 1e6}]
+
+    # Between the halves and around a publish both counters stand still and the
+    # control takes every reference edge. The counters' gated clocks are still
+    # carried at the ring rate, so this figure is on the high side.
+    foreach {counter clock width} $counters {
+        for {set index 0} {$index < $width} {incr index} {
+            set q [get_pins -of_objects [stage_flop $counter $index] -filter "name == Q"]
+            set_power_activity -pins $q -activity 0 -clock [get_clocks $clock]
+        }
+    }
+    lassign [clock_gate_pin [lindex [logic_pins {^control\.counting} CLK] 0]] control_pin control_inverted
+    set_power_activity -pins $control_pin -density [expr {2.0 / [lindex $::ring_periods 1]}] -duty 0.5
+    report_power
+    set between_ua [expr {[lindex [sta::design_power [sta::cmd_scene]] 3] / 1.2 * 1e6}]
+
+    # Weigh both by an 8-bit conversion, the window of span.idd_ua: of about 298
+    # reference periods, 256 count, 32 are the gap and about 10 close the halves
+    # and publish
+    puts "typ power_count_ua = [format %.2f $counting_ua]"
+    puts "typ power_between_ua = [format %.2f $between_ua]"
+    puts "typ power_ua = [format %.2f [expr {(256.0 * $counting_ua + 42.0 * $between_ua) / 298.0}]]"
 }
 EOF
 
@@ -139,7 +161,7 @@ awk '
         seen[$2]++
     }
     END {
-        need = "setup_slack_ns hold_slack_ns drc_violations antenna_violations leakage_na power_ua"
+        need = "setup_slack_ns hold_slack_ns drc_violations antenna_violations leakage_na power_ua power_count_ua power_between_ua"
         count = split(need, names, " ")
         for (i = 1; i <= count; i++) {
             if (!(names[i] in value) || value[names[i]] !~ /^-?[0-9.]+$/) {
@@ -156,6 +178,8 @@ awk '
         printf "violations = %d\n", value["drc_violations"] + value["antenna_violations"]
         printf "leakage_na = %s\n", value["leakage_na"]
         printf "power_ua = %s\n", value["power_ua"]
+        printf "power_count_ua = %s\n", value["power_count_ua"]
+        printf "power_between_ua = %s\n", value["power_between_ua"]
     }
 ' "$work/figures.txt" > "$work/figures.out"
 echo "$stamp" > "$work/stamp"

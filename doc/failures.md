@@ -216,7 +216,7 @@ the 10 MHz reference clock for the whole window, it was 67 uA, and the goal's su
 | 2 | control and its synchronisers on a gated reference clock that passes one edge in 16 while the control waits (every edge around window ends, swaps and publishing), the reference counter's own gate as the counting flag, the code register clocked only at a publish, the clock muxes' flops clocked only around a swap | 27.3 | 35.8 |
 | 3 | the clock tree without latency balancing, delay buffers or dummy loads, sg13g2_buf_1 and buf_2 only | 14.4 | 22.9 |
 | 4 | control on a gated reference clock that passes one edge in 16 while counting, timed by the reference counter's own low bits instead of a prescaler, EN synchronised at every edge, no reset synchronisers, the code register clocked only at a publish, no clock tree | 24.2 (hold slack -0.565 ns) | 32.7 |
-| 5 | as 4, with the reference counter stopping itself on the edge that completes the half window and the control's edges placed where the count cannot move, and the control's clock taken at one edge in 16 in the power run | 10.72 | 19.25 |
+| 5 | as 4, with the reference counter stopping itself on the edge that completes the half window and the control's edges placed where the count cannot move, and the control's clock taken at one edge in 16 in the power run | 10.72 while counting, 12.27 over an 8-bit conversion | 20.80 |
 
 The control of attempts 2 and 3 passed the control's RTL test (166 checks), the logic testbench and the
 reset test, and its planted fault was caught. In the whole-macro co-simulation (span bench, Verilator
@@ -243,11 +243,15 @@ rewritten as a polling loop for Verilator. The flow (`signoff sim signoff/zarin_
 slack 0.120 ns, no violations, 1132.8 nA of leakage and 10.72 uA. The span bench at tt (`signoff sim
 signoff/zarin_ratio.toml span --corner tt`) gave rising = 1, codes 153, 178 and 211 (the earlier control
 gave 154, 180 and 212, and each half window lands on either side of a PTAT period) and edges_agree = 1 at
-all three temperatures. The sum with span.idd_ua is 19.25 uA, below the goal.
+all three temperatures. The sum with span.idd_ua came to 19.25 uA with the counting power alone.
 
-Note that the power run takes the control clock at one edge in 16, which holds while the counters run.
-SETTLE, CLOSE, the 32-period GAP and PUBLISH run at every reference edge. Per instance, the same power
-run shows mostly ring-rate power: the clock muxes' flops (3.4 uW), both ripple counters (2.3 uW), the gate latches (1.1 uW), the EN
+The power run takes the control clock at one edge in 16, which holds while the counters run. Between
+the halves and around a publish the counters stand still and the control takes every reference edge, and
+the flow then estimates 21.7 uA, most of it the clock power of the control's 22 flops. The flow now weighs
+the two by an 8-bit conversion, the window that span.idd_ua averages over (256 counting reference periods
+against about 42), and gives 12.27 uA, so the sum is 20.80 uA and the goal is still missed
+(`signoff sim signoff/zarin_ratio.toml flow --corner tt`). While counting, the power is mostly at the ring
+rate: the clock muxes' flops (3.4 uW), both ripple counters (2.3 uW), the gate latches (1.1 uW), the EN
 synchroniser (1.0 uW) and the PTAT gate synchroniser (0.8 uW).
 
 
