@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,9 +34,10 @@ CODE_BITS = 12
 STEP = "5n"
 RELTOL = "1e-4"
 
-# Run the independent decks of a corner at once, each ngspice single-threaded. The table of
-# each temperature is split in two decks, so that no deck holds up the rest.
-WORKERS = len(os.sched_getaffinity(0))
+# Run the independent decks of a corner at once, each ngspice single-threaded, on the cores
+# that other runs leave idle. The table of each temperature is split in two decks, so that no
+# deck holds up the rest.
+CORES = len(os.sched_getaffinity(0))
 TABLE_PARTS = 2
 
 SIMULATOR_TROUBLE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|iteration limit|singular matrix|"
@@ -70,11 +73,45 @@ def ngspice(folder, name, text):
     return output
 
 
-def run_all(function, calls):
-    """function(*arguments) for each key of calls, WORKERS at a time; the first failure ends
-    the rest that have not started, and is raised."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {key: pool.submit(function, *arguments) for key, arguments in calls.items()}
+class IdleCores:
+    """Lets a deck start while fewer tasks than cores are runnable, or when none of ours runs.
+    Sign-off already runs a job on every core, and more processes than cores only slow each
+    one down. Which deck waits never changes a figure."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = 0
+
+    @staticmethod
+    def runnable():
+        return int(Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+
+    def __enter__(self):
+        while True:
+            with self.lock:
+                # count this thread out, and give a started deck a moment to show up
+                if self.running == 0 or self.runnable() - 1 < CORES:
+                    self.running += 1
+                    time.sleep(1)
+                    return self
+            time.sleep(2)
+
+    def __exit__(self, *error):
+        with self.lock:
+            self.running -= 1
+
+
+def run_all(function, calls, gate=None):
+    """function(*arguments) for each key of calls, on idle cores if a gate is given, and
+    otherwise on every core; the first failure ends the rest that have not started, and is raised."""
+    def call(arguments):
+        if gate is None:
+            return function(*arguments)
+        with gate:
+            return function(*arguments)
+
+    with ThreadPoolExecutor(CORES) as pool:
+        futures = {key: pool.submit(call, arguments) for key, arguments in calls.items()}
         try:
             return {key: future.result() for key, future in futures.items()}
         except BaseException:
@@ -317,7 +354,7 @@ def main():
              for index in range(len(TABLE_TEMPS)) for part in range(TABLE_PARTS)}
     decks |= {f"model_core_{index}": core_deck(head, index) for index in range(len(CHECK_TEMPS))}
     decks["model_wake"] = wake_deck(head)
-    outputs = run_all(ngspice, {name: (folder, name, text) for name, text in decks.items()})
+    outputs = run_all(ngspice, {name: (folder, name, text) for name, text in decks.items()}, IdleCores())
     table = channel_table(folder, inputs, outputs)
     for ring, rows in zip("AB", table):
         for temp, row in zip(TABLE_TEMPS, rows):
