@@ -72,6 +72,11 @@ proc stage_flop {counter index} {
 # the enable.
 set_disable_timing -from D -to Q [logic_cells {^control\.(ptat_counter\.gate|ref_counter\.gate|control_gate)\.enable_latched}]
 
+# The muxes' flop gates take their enable from the control, which runs on
+# either ring. The enable moves only while both muxes stand still, so its
+# path into the latches is false.
+set_false_path -to [logic_pins {^control\.mux_gate_(a|b)\.enable_latched} D]
+
 # Static and asynchronous inputs
 # gain and offset are static trim words that reach only the combinational
 # temperature output, so their paths are false rather than given a delay.
@@ -136,6 +141,28 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
         lassign [clock_gate_pin [lindex [logic_pins {^control\.counting} CLK] 0]] control_pin control_inverted
         set duty [expr {$control_inverted ? 31.0 / 32.0 : 1.0 / 32.0}]
         set_power_activity -pins $control_pin -density [expr {2.0 / (16.0 * [lindex $::ring_periods 1])}] -duty $duty
+    }
+
+    # The muxes' flops run from the end of the first half to the 16th edge of
+    # the gap, about 21 of the 298 reference periods of an 8-bit conversion.
+    # Both power runs take 24 in 298, so the weighted figure holds while the
+    # counting figure reads a little high and the between figure a little low.
+    if {[info exists ::ring_periods]} {
+        foreach ring {a b} period $::ring_periods {
+            set gate_pins {}
+            foreach pin [logic_pins "^control\\.(ref_mux|ptat_mux)\\.${ring}_(meta|on)" CLK] {
+                set gate_pin [clock_gate_pin $pin]
+                if {[lsearch -exact $gate_pins $gate_pin] < 0} {
+                    lappend gate_pins $gate_pin
+                }
+            }
+            set share [expr {24.0 / 298.0}]
+            foreach gate_pin $gate_pins {
+                lassign $gate_pin mux_pin mux_inverted
+                set duty [expr {$mux_inverted ? 1.0 - $share / 2.0 : $share / 2.0}]
+                set_power_activity -pins $mux_pin -density [expr {2.0 * $share / $period}] -duty $duty
+            }
+        }
     }
 
     # The reference side runs from one ring while the PTAT side runs from the other

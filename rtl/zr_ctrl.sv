@@ -16,6 +16,7 @@ module zr_ctrl (
 
     localparam int WAIT_PERIODS = 64;
     localparam int GAP_PERIODS  = 32;
+    localparam int MUX_PERIODS  = 16;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -29,6 +30,7 @@ module zr_ctrl (
     state_t      state;
     logic        active;
     logic        ref_clk, ptat_clk, control_clk, code_clk;
+    logic        mux_wake, mux_clk_a, mux_clk_b;
     logic        control_wake;
     logic        en_sync, win_sync, live_sync, ack_sync;
     logic        window;
@@ -53,13 +55,19 @@ module zr_ctrl (
     // low until a mux has seen its own ring, so no other flop can see a
     // clock edge near the release.
     zr_clock_mux ref_mux (
-        .select_a(swap), .clk_a(clk_a), .clk_b(clk_b),
+        .select_a(swap), .clk_a(clk_a), .clk_b(clk_b), .flop_clk_a(mux_clk_a), .flop_clk_b(mux_clk_b),
         .a_rst_n(rst_n), .b_rst_n(rst_n), .clk(ref_clk)
     );
     zr_clock_mux ptat_mux (
-        .select_a(~swap), .clk_a(clk_a), .clk_b(clk_b),
+        .select_a(~swap), .clk_a(clk_a), .clk_b(clk_b), .flop_clk_a(mux_clk_a), .flop_clk_b(mux_clk_b),
         .a_rst_n(rst_n), .b_rst_n(rst_n), .clk(ptat_clk)
     );
+
+    // Clock the muxes' flops only around a swap. mux_wake is set from reset
+    // and at least one control edge before swap moves, and cleared only once
+    // both muxes have settled, so the gates never stop a mux halfway.
+    zr_clock_gate mux_gate_a (.clk(clk_a), .enable(mux_wake), .gated_clk(mux_clk_a));
+    zr_clock_gate mux_gate_b (.clk(clk_b), .enable(mux_wake), .gated_clk(mux_clk_b));
 
     // EN is watched at every reference edge, so a stop is seen at once
     zr_sync en_s (.clk(ref_clk), .rst_n(rst_n), .d(en), .q(en_sync));
@@ -110,6 +118,7 @@ module zr_ctrl (
             wait_count  <= '0;
             live_seen   <= 1'b0;
             live_last   <= 1'b0;
+            mux_wake    <= 1'b1;
         end else begin
             live_last <= live_sync;
             if (live_sync != live_last) live_seen <= 1'b1;
@@ -121,6 +130,7 @@ module zr_ctrl (
                     clear      <= 1'b1;
                     wait_count <= '0;
                     live_seen  <= 1'b0;
+                    mux_wake   <= 1'b1;
                     active     <= en_sync;
                     if (en_sync) state <= SETTLE;
                 end
@@ -135,6 +145,7 @@ module zr_ctrl (
                         second_half <= 1'b0;
                         clear       <= 1'b0;
                         counting    <= 1'b1;
+                        mux_wake    <= 1'b0;
                         state       <= COUNT;
                     end
                 end
@@ -149,6 +160,7 @@ module zr_ctrl (
                         state    <= CLOSE;
                     end else if (ref_done) begin
                         counting <= 1'b0;
+                        mux_wake <= ~second_half;
                         state    <= CLOSE;
                     end
                 end
@@ -177,6 +189,7 @@ module zr_ctrl (
                 // Let the swapped channels settle before the second half
                 GAP: begin
                     wait_count <= wait_count + 7'd1;
+                    if (wait_count == MUX_PERIODS[6:0] - 7'd1) mux_wake <= 1'b0;
                     if (!en_sync) begin
                         state <= IDLE;
                     end else if (win_sync != window) begin
