@@ -217,6 +217,7 @@ the 10 MHz reference clock for the whole window, it was 67 uA, and the goal's su
 | 3 | the clock tree without latency balancing, delay buffers or dummy loads, sg13g2_buf_1 and buf_2 only | 14.4 | 22.9 |
 | 4 | control on a gated reference clock that passes one edge in 16 while counting, timed by the reference counter's own low bits instead of a prescaler, EN synchronised at every edge, no reset synchronisers, the code register clocked only at a publish, no clock tree | 24.2 (hold slack -0.565 ns) | 32.7 |
 | 5 | as 4, with the reference counter stopping itself on the edge that completes the half window and the control's edges placed where the count cannot move, and the control's clock taken at one edge in 16 in the power run | 10.72 while counting, 12.27 over an 8-bit conversion | 20.80 |
+| 6 | as 5, with the clock muxes' flops on gated copies of the rings, clocked only from reset to the first window and from the end of the first half to the 16th edge of the gap | 8.62 while counting, 20.02 between the halves, 10.23 over an 8-bit conversion | 18.76 |
 
 The control of attempts 2 and 3 passed the control's RTL test (166 checks), the logic testbench and the
 reset test, and its planted fault was caught. In the whole-macro co-simulation (span bench, Verilator
@@ -230,7 +231,7 @@ stage had switched. Its power figure also kept the control at the full reference
 engine carries a clock's activity through a gate. Read again with the gated rate, the same layout gave
 10.74 uA.
 
-Attempt 5 is the design in use. The reference counter closes its own gate when the count first reaches
+In attempt 5 the reference counter closes its own gate when the count first reaches
 N (or 2N in the second half), and the PTAT gate synchroniser follows that enable. While counting, the
 control takes only the edges where the low four bits of the count read 7 (to watch WIN), and it runs at
 every edge before the PTAT gate is seen open, after the count stops and once EN is seen low. Reset reaches
@@ -253,5 +254,33 @@ against about 42), and gives 12.27 uA, so the sum is 20.80 uA and the goal is st
 (`signoff sim signoff/zarin_ratio.toml flow --corner tt`). While counting, the power is mostly at the ring
 rate: the clock muxes' flops (3.4 uW), both ripple counters (2.3 uW), the gate latches (1.1 uW), the EN
 synchroniser (1.0 uW) and the PTAT gate synchroniser (0.8 uW).
+
+Attempt 6 is the design in use. It keeps the control of attempt 5 and clocks the flops of both clock
+muxes from gated copies of the rings (`mux_gate_a` and `mux_gate_b`, enabled by `mux_wake`). The
+control sets `mux_wake` at reset, in IDLE and when the first half ends, and clears it when the first
+window starts and at the 16th edge of the gap. It therefore rises at least one control edge before swap
+moves and falls only after both muxes have switched, so a gate never stops a mux halfway through a swap.
+The enable crosses from the control into either ring, and its path into the gate latches is false in
+`flow/constraint.sdc`. The power engine carries the ring activity through the gates, so both power runs
+take the gated clocks at the ring rate for 24 of the 298 reference periods of an 8-bit conversion (by
+the state sequence the gates are open for about 21). The weighted figure holds, while the counting
+figure reads a little high and the between figure a little low.
+
+Attempt 6 passed the control's RTL test (166 checks, none failed), the logic testbench (0 failures, 0
+unknown outputs) and the trim unit test. With the planted fault applied to a copy (its hunk headers moved
+by 13 lines) the logic testbench failed 156 checks. The flow (`signoff sim signoff/zarin_ratio.toml flow
+--corner tt`) gave setup slack 9.692 ns, hold slack 0.112 ns, no violations, 1136.6 nA of leakage,
+8.62 uA while counting, 20.02 uA between the halves and 10.23 uA over an 8-bit conversion, so the sum
+with span.idd_ua is 18.76 uA. In the per-instance power of that layout while counting, the eight mux
+flops (3.4 uW in attempt 5) take 0.28 uW together and the two new gate latches 0.62 uW. The conversion
+bench at tt (`signoff sim signoff/zarin_ratio.toml conversion --corner tt`) gave code 178 and 8.53 uA.
+The span bench at tt (`signoff sim signoff/zarin_ratio.toml span --corner tt`) gave rising = 1, codes
+153, 178 and 211 and edges_agree = 1 at all three temperatures.
+
+While counting, the largest remaining loads at the ring rate are the EN synchroniser (1.0 uW), the PTAT
+gate synchroniser (0.76 uW), the reference counter's gate latch (0.46 uW) and the PTAT liveness flop
+(0.38 uW). Taking the EN synchroniser on the gated control clock was tried in the RTL test only, where
+all 166 checks passed. It was not kept, because the control then sees a stop only at its second gated
+edge, up to about 34 reference periods after EN falls, while the test's check names 20 periods.
 
 
