@@ -275,7 +275,9 @@ with span.idd_ua is 18.76 uA. In the per-instance power of that layout while cou
 flops (3.4 uW in attempt 5) take 0.28 uW together and the two new gate latches 0.62 uW. The conversion
 bench at tt (`signoff sim signoff/zarin_ratio.toml conversion --corner tt`) gave code 178 and 8.53 uA.
 The span bench at tt (`signoff sim signoff/zarin_ratio.toml span --corner tt`) gave rising = 1, codes
-153, 178 and 211 and edges_agree = 1 at all three temperatures.
+153, 178 and 211 and edges_agree = 1 at all three temperatures. The wake-up bench at ff_hot on the
+schematic netlists (`signoff sim signoff/zarin_ratio.toml wakeup --corner ff_hot`) gave the first count
+at 5.71 us and settled_lead_us = 0.854, the same as attempt 5 in the same bench.
 
 While counting, the largest remaining loads at the ring rate are the EN synchroniser (1.0 uW), the PTAT
 gate synchroniser (0.76 uW), the reference counter's gate latch (0.46 uW) and the PTAT liveness flop
