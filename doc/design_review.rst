@@ -210,7 +210,7 @@ logic work that follows the drawn pair.
      - row trim_error: the fault tests/faults/zr_gen_well.patch ties the n-well of one delta-VGS
        device of zr_gen to VDD. A model bench run of the patched copy at ff_hot printed
        trim_error_c = 3.44 C against 2.0 C (10 ns step, reltol 5e-4), and the fault check of the
-       clean-clone CI of commit b242a66 caught it
+       clean-clone CI runs of commits b242a66 and 03bbb17 caught it
    * - T2
      - The logic bench had no model parameters in a clean clone.
      - serious

@@ -26,7 +26,7 @@ power-down pin and a defined wake-up.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit b242a66 (`signoff run` on both
+The figures below come from the clean-clone CI run of commit 03bbb17 (`signoff run` on both
 configurations). Every analog block is simulated as transistors in ngspice, with the control
 co-simulated through Verilator where the bench holds the whole macro. The drawn pair (swap switches, both
 transconductors and both rings) is simulated from its extracted layout in every bench that holds it, and
@@ -37,38 +37,38 @@ ff_hot (ff, 1.3 V, 85 C, fast passives).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| 8-bit codes at -20, 27 and 85 C | rising | 154, 180, 212 | 143, 165, 197 | 168, 195, 229 | span | extracted pair |
-| Code span from -20 to 85 C, 8-bit window | at least 45 codes | 58 | 54 | 61 | span | extracted pair |
-| Error after a two-point trim at 0 and 70 C, -20 to 85 C, 12-bit window | at most 2.0 C | 0.44 C | 0.94 C | 0.25 C | model | model |
-| Model ratio against the transistors' swap-averaged ratio, -20, 0, 27, 70 and 85 C | at most 0.5% | 0.17% | 0.12% | 0.38% | model | model and extracted pair |
-| Temperature step of one code, 12-bit window (stretch) | at most 0.1 C | 0.119 C | 0.132 C | 0.109 C | model | model |
+| 8-bit codes at -20, 27 and 85 C | rising | 153, 178, 211 | 142, 166, 196 | 166, 195, 229 | span | extracted pair |
+| Code span from -20 to 85 C, 8-bit window | at least 45 codes | 58 | 54 | 63 | span | extracted pair |
+| Error after a two-point trim at 0 and 70 C, -20 to 85 C, 12-bit window | at most 2.0 C | 0.50 C | 0.69 C | 0.19 C | model | model |
+| Model ratio against the transistors' swap-averaged ratio, -20, 0, 27, 70 and 85 C | at most 0.5% | 0.17% | 0.12% | 0.40% | model | model and extracted pair |
+| Temperature step of one code, 12-bit window (stretch) | at most 0.1 C | 0.122 C | 0.125 C | 0.111 C | model | model |
 | 1-sigma of the untrimmed reading at 27 C, 30 mismatch samples | at most 4 C | 1.74 C | | | spread | extracted pair |
 | Average VDDA current over a conversion, 27 C | at most 20 uA | 8.53 uA | | | span | extracted pair |
 | Power-down current of the analog blocks, after reset and after EN falls in a window | at most 100 nA | | | 75.5, 77.5 nA | powerdown | extracted pair |
-| Enable edge to the first count | at most 20 us | 8.97 us | 11.85 us | 6.00 us | wakeup | extracted pair |
-| Lead of ring settling (1%) over the first count | at least 0 us | 4.33 us | 4.82 us | 1.14 us | wakeup | extracted pair |
+| Enable edge to the first count | at most 20 us | 8.57 us | 11.38 us | 5.71 us | wakeup | extracted pair |
+| Lead of ring settling (1%) over the first count | at least 0 us | 3.93 us | 4.35 us | 0.85 us | wakeup | extracted pair |
 | Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.26, 1.97 us | 2.23, 2.84 us | 0.40, 0.68 us | startup | schematic |
 | Phase margin: transconductors at V_IN 0.18 and 0.31 V, zr_gen core follower | at least 45 deg | 73.8, 74.1, 62.1 | 76.8, 77.1, 66.8 | 70.2, 70.7, 59.0 | loop | schematic |
 | Reading shift between 1.1 and 1.3 V at 27 C, whole core | at most 2 C | 0.40 C | 0.37 C | 0.14 C | supply | extracted pair |
 | The same at the corner's own temperature (`make corner-temps`, outside CI) | | | 0.30 C | 3.55 C | supply | extracted pair |
 | Reading shift between 1.1 and 1.3 V at 27 C, pair alone | at most 2 C | 0.002 C | 0.017 C | 0.341 C | pair | extracted layout |
 | The same at the corner's own temperature (`make corner-temps`, outside CI) | | | 0.164 C | 7.96 C | pair | extracted layout |
-| f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.828 | 0.770 | 0.895 | span | extracted pair |
+| f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.824 | 0.766 | 0.895 | span | extracted pair |
 | Ring frequency against input, exponent (project stretch row) | at least 0.9 | 0.78 | 0.85 | 0.55 | channel | schematic |
 | Failed checks of the logic testbench around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | logic | RTL |
 | Failed checks of the control's sequence test; of the trim unit against the trim procedure | 0; 0 | 0; 0 | | | rtl, trim_rtl | RTL |
-| Worst setup and hold slack, slow and fast libraries, 5% derate; routing and antenna violations | at least 0 ns; 0 | 9.18, 0.114 ns; 0 | | | flow | routed logic |
-| Logic VDDD current at the typical ring rates (printed); leakage at 125 C (printed) | | 44.3 uA; 1.20 uA | | | flow | routed logic, library estimate |
-| Analog current plus logic current (project goal) | at most 20 uA | 52.8 uA: missed | | | span, flow | |
+| Worst setup and hold slack, slow and fast libraries, 5% derate; routing and antenna violations | at least 0 ns; 0 | 9.69, 0.112 ns; 0 | | | flow | routed logic |
+| Logic VDDD current over an 8-bit conversion at the typical ring rates (project stretch row); leakage at 125 C (printed) | | 10.23 uA; 1.14 uA | | | flow | routed logic, library estimate |
+| Analog current plus logic current (project goal) | at most 20 uA | 18.76 uA | | | span, flow | |
 
 The delta-VGS loops of zr_gen never reach a loop gain of 1, and the loop bench prints them as 180 deg.
 The drawn pair passes DRC and LVS (160 devices, 12 ports) and carries 946 fF of extracted wiring on
 19,946 um2 (`doc/drawn_pair.md`). Four planted faults are caught: a strap across one resistor segment
 of channel B (lvs), the bias start-up injector gated from PD_B (bias_startup), the n-well of one
 delta-VGS device of zr_gen on VDD (trim_error, through the model) and the PTAT gate opened from the first
-stage of its own synchroniser (logic_bench). The channel exponent at ss_cold was not measured in that
-run, because its first input needed a longer sizing run. The figure shown comes from `signoff sim
-signoff/zarin_ratio.toml channel --corner ss_cold` after the run was lengthened. What is not met stands in
+stage of its own synchroniser (logic_bench). The logic's current is the flow's estimate while the
+counters run (8.62 uA) and between the halves (20.02 uA), weighted by an 8-bit conversion, the window
+over which the span bench averages the analog current. What is not met stands in
 `signoff/pending`, which `make test` prints with the reasons, and `doc/datasheet.md` is the user's guide
 with the same figures.
 
@@ -82,10 +82,15 @@ VDDA and one VSS strap. `doc/drawn_pair.md` describes the floorplan, the checks 
 
 ## CI time
 
-The clean-clone CI run of commit b242a66 took 54 minutes on 8 cores and 204 CPU minutes, as `.ci/run`
-printed. The checks took 20 minutes of wall time and the planted faults 29, most of it the model bench
-run again at every corner for the zr_gen fault (about 14 CPU minutes a corner). Both figures miss their
-budget (200 CPU minutes and 30 minutes on 8 cores), and `signoff/pending` lists the CI time with them.
+The budget is 200 CPU minutes, and 30 minutes on 8 cores. The clean-clone CI run of commit bf6d32d
+took 29 minutes and 189 CPU minutes, and the run of commit 03bbb17, which differs only in the logic,
+31 minutes and 218 CPU minutes, as `.ci/run` printed. Both runs did the same simulations, so the CPU
+time of this work moves by about 15% with the load on the machine, and the budget is met in one run and
+missed in the other. In the second run the checks took 22 minutes of wall time and the planted faults
+8.5. The model bench runs its decks side by side on idle cores, the supply and pair benches run the
+corner temperature only under `make corner-temps`, the flow runs once for all three corners, and the
+two configurations run at the same time. `signoff/pending` lists the CI time, and `doc/failures.md`
+has the earlier runs.
 
 ## Pins
 

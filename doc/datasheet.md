@@ -82,43 +82,43 @@ saturated to 16 bits, which is G r + O in 1/16 C. In the example a 12-bit code o
 
 Every row of the specification, with its limit and the least, typical (tt) and greatest value over the
 corners tt, ss_cold and ff_hot. Unless the row says otherwise, the run is the clean-clone CI of commit
-b242a66 (`signoff run signoff/zarin_ratio.toml` and `signoff/zr_pair.toml`). Source says what was
+03bbb17 (`signoff run signoff/zarin_ratio.toml` and `signoff/zr_pair.toml`). Source says what was
 simulated: the real-number model, schematics of the leaves, or the drawn pair from its extracted layout.
 
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source |
 |---|---|---|---|---|---|---|
-| Code span, -20 to 85 C, 8-bit window | at least 45 | 54 | 58 | 61 | codes | transistors, extracted pair |
-| Error after two-point trim at 0 and 70 C, -20 to 85 C, 12-bit window | at most 2.0 | 0.25 | 0.44 | 0.94 | C | model |
+| Code span, -20 to 85 C, 8-bit window | at least 45 | 54 | 58 | 63 | codes | transistors, extracted pair |
+| Error after two-point trim at 0 and 70 C, -20 to 85 C, 12-bit window | at most 2.0 | 0.19 | 0.50 | 0.69 | C | model |
 | Ratio spread before trim at 27 C, 1-sigma of 30 mismatch samples | at most 4.0 | | 1.74 | | C | transistors, extracted pair |
 | Reading shift between 1.1 and 1.3 V at 27 C | at most 2.0 | 0.14 | 0.40 | 0.40 | C | transistors, extracted pair |
 | Active VDDA current, 1.2 V, 27 C | at most 20 | | 8.53 | | uA | transistors, extracted pair |
 | Power-down current of the analog blocks, fast corner, 85 C | at most 100 | 75.5 | | 77.5 | nA | transistors, extracted pair |
-| Logic leakage, slow library at 125 C, beside the power-down row | reported | | 1.20 | | uA | routed logic, library |
-| Enable edge to the first valid count | at most 20 | 6.00 | 8.97 | 11.85 | us | transistors, extracted pair |
-| Both VCOs settled within 1% before the first count (lead) | at least 0 | 1.14 | 4.33 | 4.82 | us | transistors, extracted pair |
+| Logic leakage, slow library at 125 C, beside the power-down row | reported | | 1.14 | | uA | routed logic, library |
+| Enable edge to the first valid count | at most 20 | 5.71 | 8.57 | 11.38 | us | transistors, extracted pair |
+| Both VCOs settled within 1% before the first count (lead) | at least 0 | 0.85 | 3.93 | 4.35 | us | transistors, extracted pair |
 | Bias start-up, supply ramp and enable edge | at most 5 | 0.26 | 1.97 | 2.84 | us | transistors, schematic |
 | Phase margin of every feedback loop | at least 45 | 59.0 | 62.1 | 180 | deg | transistors, schematic |
-| Model ratio against transistors, -20, 0, 27, 70 and 85 C | at most 0.5 | 0.12 | 0.17 | 0.38 | % | model and extracted pair |
-| Resolution, 12-bit window (stretch) | at most 0.1 | 0.109 | 0.119 | 0.132 | C/code | model |
-| Ratio f_PTAT/f_REF at 85 C (project row) | at most 0.92 | 0.770 | 0.828 | 0.895 | | transistors, extracted pair |
-| Codes rise at -20, 27 and 85 C, every corner | rising | | 154, 180, 212 | | codes | transistors, extracted pair |
+| Model ratio against transistors, -20, 0, 27, 70 and 85 C | at most 0.5 | 0.12 | 0.17 | 0.40 | % | model and extracted pair |
+| Resolution, 12-bit window (stretch) | at most 0.1 | 0.111 | 0.122 | 0.125 | C/code | model |
+| Ratio f_PTAT/f_REF at 85 C (project row) | at most 0.92 | 0.766 | 0.824 | 0.895 | | transistors, extracted pair |
+| Codes rise at -20, 27 and 85 C, every corner | rising | | 153, 178, 211 | | codes | transistors, extracted pair |
 | Logic testbench failures; unknown outputs after reset | 0; 0 | | 0; 0 | | | RTL, Icarus |
-| Setup and hold slack of the routed logic, slow and fast libraries, 5% derate | at least 0 | | 9.18, 0.114 | | ns | routed logic |
+| Setup and hold slack of the routed logic, slow and fast libraries, 5% derate | at least 0 | | 9.69, 0.112 | | ns | routed logic |
 | Routing, DRC and antenna violations of the routed logic | 0 | | 0 | | | routed logic |
-| Logic VDDD current at the typical ring rates | reported | | 44.3 | | uA | routed logic, library estimate |
-| Analog plus logic supply current (project goal) | at most 20 | | 52.8, missed | | uA | span and flow |
+| Logic VDDD current over an 8-bit conversion at the typical ring rates | reported | | 10.23 | | uA | routed logic, library estimate |
+| Analog plus logic supply current (project goal) | at most 20 | | 18.76 | | uA | span and flow |
 | 12-bit reading noise (estimate from .noise) | reported | 0.069 | 0.069 | 0.125 | C rms | transistors, schematic |
 
 The typical supply shift is the greatest at 27 C. The phase margins of 180 deg are the two delta-VGS loops
-of zr_gen, whose loop gain never reaches 1. The logic's VDDD current is a flow estimate from the typical
-library, and the sum with the analog current misses the project's goal of 20 uA: the control and the code
-register run on the reference clock for the whole window (see the design failures for the attempts).
-With the logic leakage of the slow library, the whole macro in power-down draws about 1.3 uA at 85 C
-or less, of which the analog blocks draw 78 nA.
+of zr_gen, whose loop gain never reaches 1. The logic's VDDD current is a flow estimate from the
+typical library: 8.62 uA while the counters run, when the control takes one reference edge in 16, and
+20.02 uA between the halves and around a publish, when it takes every edge, weighted by an 8-bit
+conversion. With the logic leakage of the slow library,
+the whole macro in power-down draws about 1.2 uA at 85 C or less, of which the analog blocks draw 78 nA.
 
 ## Curves
 
-The model curves come from the model bench (`benches/model.py`) of the CI run of commit b242a66, and the
+The model curves come from the model bench (`benches/model.py`) of the CI run of commit 03bbb17, and the
 wake-up from the wakeup bench of the same run at tt. `make plots` draws them from `build/signoff/zarin_ratio`.
 
 ![Code against temperature](code_vs_temperature.png)

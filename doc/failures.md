@@ -204,6 +204,27 @@ ring topology with its own spread and wake-up work. Attempt 2 therefore lowers t
 divider. The channel tables predicted 0.897 at ff_hot, 85 C, with the 8-bit span at ss_cold falling from
 about 56 to 54 codes and the ratio at 27 C staying at 0.65 or more at every corner.
 
+### CI time (at most 200 CPU minutes, and 30 minutes on 8 cores)
+
+| Run | Change | CPU time | Wall time |
+|---|---|---|---|
+| clean-clone CI of b242a66 | spread and supply at 12 periods a swap state, channel from the operating point | 204 min | 54 min |
+| clean-clone CI of 4db4515 | the model bench's decks at once on every core, supply and pair at 27 C only (the corner temperature behind `make corner-temps`), one flow for all corners, both configurations side by side | 238 min | 34 min |
+| clean-clone CI of bf6d32d | the model bench starts a deck only while fewer tasks than cores are runnable | 189 min | 29 min |
+| clean-clone CI of 03bbb17 | the same simulations, with the logic of attempt 6 at the logic supply current, on a machine with nothing else running | 218 min | 31 min |
+
+The faults took 29 minutes in the first run, because the zr_gen fault reruns the model bench at each
+corner with two corners at a time, and each bench ran its decks one after another. With every deck at
+once the faults took 7 minutes, but during the checks the model benches of three corners added 24
+processes to the 8 that sign-off already ran, and the CPU time rose by 34 minutes. Sixteen copies of
+one table deck run at once on 8 cores took 59 s of CPU each against 54 s for one alone, so the time
+slicing explains only part of the rise. The bench now waits for an idle core, which keeps the checks'
+load near 8 and still lets it spread over the machine during the faults. Other simulations (one or two processes)
+shared the machine during the runs of 4db4515 and bf6d32d. The run of 03bbb17 did the same work as that of
+bf6d32d and took 29 CPU minutes more, so the CPU time moves by about 15% between runs, and the work sits
+at the budget rather than under it. Cutting more means a cheaper model bench, whose table and check
+windows are already as short as model_agreement allows at ff_hot (0.40% against 0.5%).
+
 ### Logic supply current (project goal: VDDA during a conversion plus the logic's VDDD current, at most 20 uA)
 
 The flow estimates the logic's VDDD current from the typical library with the rings at their typical
@@ -275,9 +296,11 @@ with span.idd_ua is 18.76 uA. In the per-instance power of that layout while cou
 flops (3.4 uW in attempt 5) take 0.28 uW together and the two new gate latches 0.62 uW. The conversion
 bench at tt (`signoff sim signoff/zarin_ratio.toml conversion --corner tt`) gave code 178 and 8.53 uA.
 The span bench at tt (`signoff sim signoff/zarin_ratio.toml span --corner tt`) gave rising = 1, codes
-153, 178 and 211 and edges_agree = 1 at all three temperatures. The wake-up bench at ff_hot on the
-schematic netlists (`signoff sim signoff/zarin_ratio.toml wakeup --corner ff_hot`) gave the first count
-at 5.71 us and settled_lead_us = 0.854, the same as attempt 5 in the same bench.
+153, 178 and 211 and edges_agree = 1 at all three temperatures. The wake-up bench at ff_hot
+(`signoff sim signoff/zarin_ratio.toml wakeup --corner ff_hot`) gave the first count at 5.71 us and
+settled_lead_us = 0.854, the same as attempt 5 in the same bench. With the reset synchronisers of
+attempts 1 to 3 the first count came 0.29 us later, at 6.00 us, and the lead was 1.14 us (clean-clone
+CI of commit b242a66).
 
 While counting, the largest remaining loads at the ring rate are the EN synchroniser (1.0 uW), the PTAT
 gate synchroniser (0.76 uW), the reference counter's gate latch (0.46 uW) and the PTAT liveness flop
