@@ -84,9 +84,10 @@ VDDA and one VSS strap. `doc/drawn_pair.md` describes the floorplan, the checks 
 
 The budget is 200 CPU minutes, and 30 minutes on 8 cores. The clean-clone CI run of commit bf6d32d
 took 29 minutes and 189 CPU minutes, and the run of commit 03bbb17, which differs only in the logic,
-31 minutes and 218 CPU minutes, as `.ci/run` printed. Both runs did the same simulations, so the CPU
-time of this work moves by about 15% with the load on the machine, and the budget is met in one run and
-missed in the other. In the second run the checks took 22 minutes of wall time and the planted faults
+31 minutes and 218 CPU minutes, and the run of commit 306ff2c, which changes only documents, 37 minutes
+and 264 CPU minutes, as `.ci/run` printed. All three runs did the same simulations, so the CPU time of
+this work moves by a third between runs on this machine, and the budget is met in one run and missed in
+the other two. In the second run the checks took 22 minutes of wall time and the planted faults
 8.5. The model bench runs its decks side by side on idle cores, the supply and pair benches run the
 corner temperature only under `make corner-temps`, the flow runs once for all three corners, and the
 two configurations run at the same time. `signoff/pending` lists the CI time, and `doc/failures.md`

@@ -212,6 +212,7 @@ about 56 to 54 codes and the ratio at 27 C staying at 0.65 or more at every corn
 | clean-clone CI of 4db4515 | the model bench's decks at once on every core, supply and pair at 27 C only (the corner temperature behind `make corner-temps`), one flow for all corners, both configurations side by side | 238 min | 34 min |
 | clean-clone CI of bf6d32d | the model bench starts a deck only while fewer tasks than cores are runnable | 189 min | 29 min |
 | clean-clone CI of 03bbb17 | the same simulations, with the logic of attempt 6 at the logic supply current, on a machine with nothing else running | 218 min | 31 min |
+| clean-clone CI of 306ff2c | the same simulations, documents only changed | 264 min | 37 min |
 
 The faults took 29 minutes in the first run, because the zr_gen fault reruns the model bench at each
 corner with two corners at a time, and each bench ran its decks one after another. With every deck at
@@ -221,8 +222,8 @@ one table deck run at once on 8 cores took 59 s of CPU each against 54 s for one
 slicing explains only part of the rise. The bench now waits for an idle core, which keeps the checks'
 load near 8 and still lets it spread over the machine during the faults. Other simulations (one or two processes)
 shared the machine during the runs of 4db4515 and bf6d32d. The run of 03bbb17 did the same work as that of
-bf6d32d and took 29 CPU minutes more, so the CPU time moves by about 15% between runs, and the work sits
-at the budget rather than under it. Cutting more means a cheaper model bench, whose table and check
+bf6d32d and took 29 CPU minutes more, so the CPU time moves by about 15% between runs, and the run of 306ff2c
+took 264 CPU minutes for the same work again. The work sits at the budget rather than under it. Cutting more means a cheaper model bench, whose table and check
 windows are already as short as model_agreement allows at ff_hot (0.40% against 0.5%).
 
 ### Logic supply current (project goal: VDDA during a conversion plus the logic's VDDD current, at most 20 uA)
