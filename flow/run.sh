@@ -19,7 +19,7 @@ mkdir -p "$work/hooks"
 # corner, so a later run reads the figures that an earlier one made from the same sources.
 exec 9> "$work/.lock"
 flock 9
-stamp=$(cat flow/run.sh flow/config.mk flow/constraint.sdc rtl/*.sv <(echo "$flow_home") | sha256sum | cut -d' ' -f1)
+stamp=$(cat flow/* rtl/*.sv <(echo "$flow_home") | sha256sum | cut -d' ' -f1)
 if [ -s "$work/figures.out" ] && [ "$(cat "$work/stamp" 2> /dev/null)" = "$stamp" ]; then
     echo "flow: figures of the flow run in $work, made from the same sources"
     cat "$work/figures.out"
@@ -98,25 +98,22 @@ if {$::env(REPORT_MODE) eq "timing"} {
     # Each ripple stage toggles once per period of its own clock. The
     # generated clocks get their periods only here, so update them first.
     sta::update_generated_clks
-    set counters {ref_counter ref_mux_b_gate 13 ptat_counter ptat_mux_a_gate 13}
-    foreach {counter clock width} $counters {
-        for {set index 0} {$index < $width} {incr index} {
-            set q [get_pins -of_objects [stage_flop $counter $index] -filter "name == Q"]
-            set_power_activity -pins $q -activity [expr {1.0 / (1 << $index)}] -clock [get_clocks $clock]
+    proc set_counter_activity {running} {
+        foreach {counter clock width} {ref_counter ref_mux_b_gate 13 ptat_counter ptat_mux_a_gate 13} {
+            for {set index 0} {$index < $width} {incr index} {
+                set q [get_pins -of_objects [stage_flop $counter $index] -filter "name == Q"]
+                set_power_activity -pins $q -activity [expr {$running / double(1 << $index)}] -clock [get_clocks $clock]
+            }
         }
     }
+    set_counter_activity 1
     report_power
     set counting_ua [expr {[lindex [sta::design_power [sta::cmd_scene]] 3] / 1.2 * 1e6}]
 
     # Between the halves and around a publish both counters stand still and the
     # control takes every reference edge. The counters' gated clocks are still
     # carried at the ring rate, so this figure is on the high side.
-    foreach {counter clock width} $counters {
-        for {set index 0} {$index < $width} {incr index} {
-            set q [get_pins -of_objects [stage_flop $counter $index] -filter "name == Q"]
-            set_power_activity -pins $q -activity 0 -clock [get_clocks $clock]
-        }
-    }
+    set_counter_activity 0
     lassign [clock_gate_pin [lindex [logic_pins {^control\.counting} CLK] 0]] control_pin control_inverted
     set_power_activity -pins $control_pin -density [expr {2.0 / [lindex $::ring_periods 1]}] -duty 0.5
     report_power
