@@ -181,7 +181,7 @@ doc/zr_pair.png: build/gds/zr_pair.gds layout/picture.py
 plots: venv
 	$(VENV)/bin/python doc/plots.py build/signoff/zarin_ratio doc
 
-# Logic through the kit's stock OpenROAD flow, into build/flow; the flow bench runs the same script
+# Logic through the kit's stock OpenROAD flow, into build/flow; the flow bench runs the same script in its run folder
 .PHONY: flow
 
 flow:

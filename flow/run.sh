@@ -4,7 +4,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 root=$PWD
-work=$root/build/flow
+# Work in the bench's own run folder under sign-off, else in build/flow
+work=$(realpath -m "${SIGNOFF_DIR:-$root/build}/flow")
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/zr_logic/base
@@ -13,19 +14,6 @@ openroad=$flow_home/../tools/install/OpenROAD/bin/openroad
 export FLOW_HOME=$flow_home
 
 mkdir -p "$work/hooks"
-
-# Hold the folder for this run alone. Sign-off starts this once a corner at the same time,
-# because a row without a corner list runs once a corner, and the flow does not depend on the
-# corner, so a later run reads the figures that an earlier one made from the same sources.
-exec 9> "$work/.lock"
-flock 9
-stamp=$(cat flow/* rtl/*.sv <(echo "$flow_home") | sha256sum | cut -d' ' -f1)
-if [ -s "$work/figures.out" ] && [ "$(cat "$work/stamp" 2> /dev/null)" = "$stamp" ]; then
-    echo "flow: figures of the flow run in $work, made from the same sources"
-    cat "$work/figures.out"
-    exit 0
-fi
-rm -f "$work/stamp" "$work/figures.out"
 
 # Write the flow's hooks
 cat > "$work/hooks/make_tracks.tcl" <<'EOF'
@@ -178,6 +166,4 @@ awk '
         printf "power_count_ua = %s\n", value["power_count_ua"]
         printf "power_between_ua = %s\n", value["power_between_ua"]
     }
-' "$work/figures.txt" > "$work/figures.out"
-echo "$stamp" > "$work/stamp"
-cat "$work/figures.out"
+' "$work/figures.txt"
