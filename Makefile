@@ -64,32 +64,35 @@ rtl-test: build/rtl/zr_ctrl_tb build/rtl/zr_trim_tb
 	vvp -n build/rtl/zr_trim_tb | tee build/rtl/zr_trim_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/zr_trim_tb.log
 
-# Logic bench around the real-number model, and the reset test
+# Logic bench around the real-number model, and the reset test. Each image is built for one case of
+# tests/cases, whose frequencies the model compiles in.
 LOGIC_BUILD ?= build/logic
 LOGIC_RTL := $(sort $(RTL) rtl/zr_trim.sv)
 MODEL := model/zr_analog_model.sv
-LOGIC_IMAGES := $(LOGIC_BUILD)/zr_model_tb $(LOGIC_BUILD)/zr_logic_tb $(LOGIC_BUILD)/zr_reset_tb \
-                $(LOGIC_BUILD)/zr_model_top
+LOGIC_IMAGES := $(addprefix $(LOGIC_BUILD)/,zr_model_tb_table zr_model_tb_gap zr_logic_tb_nominal zr_logic_tb_mismatch \
+                zr_logic_tb_saturate zr_reset_tb_nominal zr_model_top_nominal zr_model_top_stall)
 
 .PHONY: logic-build logic-bench
+.PRECIOUS: $(LOGIC_BUILD)/%/zr_model_params.svh
 
 logic-build: $(LOGIC_IMAGES)
 
-$(LOGIC_BUILD)/zr_model_tb: tests/logic/zr_model_tb.sv $(MODEL)
+# The model includes zr_model_params.svh, so each case gets a folder of its own for -I
+$(LOGIC_BUILD)/%/zr_model_params.svh: tests/cases/logic_%.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -s zr_model_tb -o $@ $^
+	cp $< $@
 
-$(LOGIC_BUILD)/zr_logic_tb: tests/logic/zr_logic_tb.sv $(MODEL) $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -s zr_logic_tb -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
+$(LOGIC_BUILD)/zr_model_tb_%: tests/logic/zr_model_tb.sv $(MODEL) $(LOGIC_BUILD)/%/zr_model_params.svh
+	iverilog -g2012 -I $(LOGIC_BUILD)/$* -s zr_model_tb -o $@ $(filter %.sv,$^)
 
-$(LOGIC_BUILD)/zr_reset_tb: tests/logic/zr_reset_tb.sv $(MODEL) $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -s zr_reset_tb -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
+$(LOGIC_BUILD)/zr_logic_tb_%: tests/logic/zr_logic_tb.sv $(MODEL) $(LOGIC_RTL) $(LOGIC_BUILD)/%/zr_model_params.svh
+	iverilog -g2012 -I $(LOGIC_BUILD)/$* -s zr_logic_tb -o $@ $(filter %.sv,$^) 2> $@.log || { cat $@.log; exit 1; }
 
-$(LOGIC_BUILD)/zr_model_top: model/zr_model_top.sv $(MODEL) $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -s zr_model_top -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
+$(LOGIC_BUILD)/zr_reset_tb_%: tests/logic/zr_reset_tb.sv $(MODEL) $(LOGIC_RTL) $(LOGIC_BUILD)/%/zr_model_params.svh
+	iverilog -g2012 -I $(LOGIC_BUILD)/$* -s zr_reset_tb -o $@ $(filter %.sv,$^) 2> $@.log || { cat $@.log; exit 1; }
+
+$(LOGIC_BUILD)/zr_model_top_%: model/zr_model_top.sv $(MODEL) $(LOGIC_RTL) $(LOGIC_BUILD)/%/zr_model_params.svh
+	iverilog -g2012 -I $(LOGIC_BUILD)/$* -s zr_model_top -o $@ $(filter %.sv,$^) 2> $@.log || { cat $@.log; exit 1; }
 
 # prints logic.failures and logic.unknown_outputs
 logic-bench: logic-build

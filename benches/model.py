@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ZARIN-RATIO real-number model bench"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -28,6 +29,12 @@ GEN_TEMPS = (-20, 85, 5)
 PTAT_INPUTS = 5
 REF_SPREAD = 0.01
 CODE_BITS = 12
+PARAMETERS = "zr_model_params.svh"
+
+# Ideal channels for the generator alone: f = k V, which the log-log interpolation keeps exactly
+IDEAL_MHZ_PER_V = 40.0
+IDEAL_INPUTS = (0.1, 0.4)
+IDEAL_WAKE_US = 5.0
 
 # The ring period depends on the time step and the tolerances by a few percent, and looser
 # settings do not cancel between the table and the check, so both keep these
@@ -236,14 +243,26 @@ def channel_table(folder, inputs, outputs):
     return table
 
 
-def write_parameters(path, wake_us, ptat, ref, inputs, table):
-    lines = ["# Model parameters from the block runs of this corner", f"wake_us {wake_us:.6g}",
-             "vptat " + " ".join(f"{value:.9g}" for value in ptat), "vref " + " ".join(f"{value:.9g}" for value in ref),
-             f"temps {len(TABLE_TEMPS)} " + " ".join(f"{temp:g}" for temp in TABLE_TEMPS),
-             f"inputs {len(inputs)} " + " ".join(f"{value:.6g}" for value in inputs)]
+def write_parameters(path, wake_us, ptat, ref, temps, inputs, table):
+    """The model's parameters as statements of an include, which the model compiles in."""
+    def statements(name, values, digits):
+        return " ".join(f"{name}[{index}] = {value:.{digits}g};" for index, value in enumerate(values))
+
+    lines = ["// Model parameters from the block runs of this corner", f"wake_us = {wake_us:.6g};",
+             statements("vptat_coeff", ptat, 9), statements("vref_coeff", ref, 9), "",
+             f"temp_count = {len(temps)};", statements("table_temp", temps, 6),
+             f"input_count = {len(inputs)};", statements("table_input", inputs, 6), ""]
     for ring, rows in zip(("freq_a", "freq_b"), table):
-        lines += [f"{ring} {temp:g} " + " ".join(f"{value:.8g}" for value in row) for temp, row in zip(TABLE_TEMPS, rows)]
+        lines += [statements(f"{ring}[{index}]", row, 8) for index, row in enumerate(rows)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_table(path, temps, inputs, table):
+    with open(path, "w") as out:
+        out.write("ring,temp_c,input_v,freq_mhz\n")
+        for ring, rows in zip("ab", table):
+            for temp, row in zip(temps, rows):
+                out.writelines(f"{ring},{temp:g},{volts:.6g},{mhz:.8g}\n" for volts, mhz in zip(inputs, row))
 
 
 # Analog core on transistors
@@ -309,17 +328,21 @@ def core_ratios(folder, outputs):
 # Model with the control and the trim unit in Icarus
 
 def compile_model(folder):
-    binary = Path(folder, "zr_model_top.vvp")
-    done = subprocess.run(["iverilog", "-g2012", "-s", "zr_model_top", "-o", str(binary), *[str(ROOT / path) for path in RTL]],
-                          capture_output=True, text=True)
+    """Model, control and trim unit in one image, with the parameters that folder holds. Icarus
+    looks for an include in its working folder before any -I folder, so it runs in folder."""
+    folder = Path(folder).resolve()
+    binary = folder / "zr_model_top.vvp"
+    command = ["iverilog", "-g2012", "-I", str(folder), "-s", "zr_model_top", "-o", str(binary),
+               *[str(ROOT / path) for path in RTL]]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed on the model: {(done.stdout + done.stderr).strip()[:400]}")
     return binary
 
 
-def model_code(binary, parameters, temp, gain_word=0, offset_word=0):
+def model_code(binary, temp, gain_word=0, offset_word=0):
     """Code and temperature word of the first 12-bit conversion at temp."""
-    command = ["vvp", "-n", str(binary), f"+model_params={parameters}", f"+temp_c={temp}", "+win=1",
+    command = ["vvp", "-n", str(binary), f"+temp_c={temp}", "+win=1",
                f"+gain={gain_word}", f"+offset={offset_word}", "+conversions=1"]
     done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
@@ -333,20 +356,47 @@ def model_code(binary, parameters, temp, gain_word=0, offset_word=0):
     return int(last["code"]), word - 65536 if word >= 32768 else word
 
 
-def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"model: {', '.join(missing)} not set; run this through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    head = deck_head("ZARIN-RATIO model bench", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     os.environ.get("PDK_ROOT", "/opt/pdk"))
+def trimmed_sweep(binary, temps):
+    """Trim words from the codes at 0 and 70 C, then the code and reading error at each of temps."""
+    code_low, _ = model_code(binary, trim.TRIM_LOW_C)
+    code_high, _ = model_code(binary, trim.TRIM_HIGH_C)
+    gain_word, offset_word = trim.trim_words(code_low, 1, code_high, 1)
+    print(f"model: codes {code_low} at 0 C and {code_high} at 70 C give gain_word {gain_word}, offset_word {offset_word}")
 
-    # Generator curves
+    # Sweep with the words applied
+    codes, errors = {}, {}
+    results = run_all(model_code, {temp: (binary, temp, gain_word, offset_word) for temp in temps})
+    for temp in temps:
+        code, word = results[temp]
+        codes[temp] = code
+        errors[temp] = word / trim.OFFSET_STEPS - temp
+        print(f"model: {temp:5.1f} C code {code:5d} reads {word / trim.OFFSET_STEPS:8.3f} C, error {errors[temp]:+.3f} C")
+    return codes, errors
+
+
+def generator_curves(folder, head):
     temps, vptat, vref = generator(folder, head)
     ptat, ptat_residual = quadratic(temps, vptat)
     ref, ref_residual = quadratic(temps, vref)
     print(f"model: V_PTAT {vptat.min():.4f} to {vptat.max():.4f} V, quadratic within {ptat_residual * 1e3:.3f} mV")
     print(f"model: V_REF {vref.min():.4f} to {vref.max():.4f} V, quadratic within {ref_residual * 1e3:.3f} mV")
+    return vptat, vref, ptat, ref
+
+
+def generator_alone(folder, head):
+    """Trim error of the generator's curves through the model, with both channels ideal."""
+    _, _, ptat, ref = generator_curves(folder, head)
+    inputs = np.array(IDEAL_INPUTS)
+    table = np.full((2, 1, len(inputs)), IDEAL_MHZ_PER_V * inputs)
+    print(f"model: both channels at {IDEAL_MHZ_PER_V:g} MHz/V")
+    write_parameters(folder / PARAMETERS, IDEAL_WAKE_US, ptat, ref, (27.0,), inputs, table)
+
+    _, errors = trimmed_sweep(compile_model(folder), SWEEP_TEMPS)
+    print(f"trim_error_c = {max(abs(error) for error in errors.values()):.4f}")
+
+
+def whole_core(folder, head):
+    vptat, vref, ptat, ref = generator_curves(folder, head)
 
     # Channel table and transistor ratios, the longest decks first
     inputs = table_inputs(vptat, vref)
@@ -361,25 +411,11 @@ def main():
             print(f"model: ring {ring} at {temp:g} C: " + ", ".join(f"{f:.4f} MHz at {v:.4f} V" for v, f in zip(inputs, row)))
     wake_us, transistor = core_ratios(folder, outputs)
     print(f"model: wake-up to the first ring edges {wake_us:.3f} us")
-    parameters = folder / "model.params"
-    write_parameters(parameters, wake_us, ptat, ref, inputs, table)
+    write_parameters(folder / PARAMETERS, wake_us, ptat, ref, TABLE_TEMPS, inputs, table)
+    write_table(folder / "model_table.csv", TABLE_TEMPS, inputs, table)
 
-    # Trim at 0 and 70 C
-    binary = compile_model(folder)
-    code_low, _ = model_code(binary, parameters, trim.TRIM_LOW_C)
-    code_high, _ = model_code(binary, parameters, trim.TRIM_HIGH_C)
-    gain_word, offset_word = trim.trim_words(code_low, 1, code_high, 1)
-    print(f"model: codes {code_low} at 0 C and {code_high} at 70 C give gain_word {gain_word}, offset_word {offset_word}")
-
-    # Sweep with the words applied
-    codes, errors = {}, {}
-    temps = sorted(set(SWEEP_TEMPS) | set(CHECK_TEMPS))
-    results = run_all(model_code, {temp: (binary, parameters, temp, gain_word, offset_word) for temp in temps})
-    for temp in temps:
-        code, word = results[temp]
-        codes[temp] = code
-        errors[temp] = word / trim.OFFSET_STEPS - temp
-        print(f"model: {temp:5.1f} C code {code:5d} reads {word / trim.OFFSET_STEPS:8.3f} C, error {errors[temp]:+.3f} C")
+    # Trim at 0 and 70 C, and sweep
+    codes, errors = trimmed_sweep(compile_model(folder), sorted(set(SWEEP_TEMPS) | set(CHECK_TEMPS)))
     sweep_errors = [errors[temp] for temp in SWEEP_TEMPS]
     steps = [codes[high] - codes[low] for low, high in zip(SWEEP_TEMPS, SWEEP_TEMPS[1:])]
     if min(steps) <= 0:
@@ -407,6 +443,23 @@ def main():
     print(f"trim_error_c = {max(abs(error) for error in sweep_errors):.4f}")
     print(f"resolution_c = {max(step_c / step for step in steps):.5f}")
     print(f"ratio_error_pct = {max(abs(difference) for difference in differences.values()):.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Real-number model bench, run through signoff")
+    parser.add_argument("--generator", action="store_true",
+                        help="the generator alone, through the model with ideal channels")
+    arguments = parser.parse_args()
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"model: {', '.join(missing)} not set; run this through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    head = deck_head("ZARIN-RATIO model bench", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if arguments.generator:
+        generator_alone(folder, head)
+    else:
+        whole_core(folder, head)
 
 
 if __name__ == "__main__":

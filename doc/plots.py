@@ -16,6 +16,7 @@ from PIL import Image  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SWEEP_HEADER = ["temp_c", "code", "reading_c", "error_c"]
+TABLE_HEADER = ["ring", "temp_c", "input_v", "freq_mhz"]
 TRIM_LIMIT_C = 2.0
 # Same threshold as the wakeup bench, so the marked first count matches its figure
 LOGIC_THRESHOLD = 0.5
@@ -66,33 +67,28 @@ def read_sweep(path):
     return {name: table[:, index] for index, name in enumerate(SWEEP_HEADER)}
 
 
-def read_params(path):
-    """Table temperatures, inputs and ring frequencies (MHz) of model.params."""
-    fields, frequencies = {}, {"freq_a": {}, "freq_b": {}}
-    for line, text in enumerate(readable(path).splitlines(), start=1):
-        words = text.split("#", 1)[0].split()
-        if not words:
+def read_table(path):
+    """Table temperatures, inputs and ring frequencies (MHz) of model_table.csv."""
+    rows = list(csv.reader(readable(path).splitlines()))
+    if not rows or [cell.strip() for cell in rows[0]] != TABLE_HEADER:
+        raise PlotError(f"{path}: header is not {','.join(TABLE_HEADER)}")
+    points = {}
+    for line, row in enumerate(rows[1:], start=2):
+        if not row:
             continue
-        key, values = words[0], [number(word, path, line) for word in words[1:]]
-        if key in frequencies:
-            if len(values) < 2:
-                raise PlotError(f"{path} line {line}: {key} has no frequencies")
-            frequencies[key][values[0]] = values[1:]
-        else:
-            fields[key] = values
+        if len(row) != len(TABLE_HEADER) or row[0] not in ("a", "b"):
+            raise PlotError(f"{path} line {line}: not a ring a or b and three numbers")
+        temp, volts, mhz = (number(cell, path, line) for cell in row[1:])
+        points[(row[0], temp, volts)] = mhz
 
-    for key in ("temps", "inputs"):
-        found = fields.get(key, [])
-        if not found or len(found) != int(found[0]) + 1:
-            raise PlotError(f"{path}: '{key}' must give a count and that many values")
-    temps, inputs = fields["temps"][1:], fields["inputs"][1:]
+    temps = sorted({temp for _, temp, _ in points})
+    inputs = sorted({volts for _, _, volts in points})
     tables = {}
-    for ring, rows in frequencies.items():
-        if sorted(rows) != sorted(temps):
-            raise PlotError(f"{path}: {ring} rows are at {sorted(rows)} C, not at the table temperatures")
-        if any(len(row) != len(inputs) for row in rows.values()):
-            raise PlotError(f"{path}: a {ring} row does not have {len(inputs)} frequencies")
-        tables[ring] = np.array([rows[temp] for temp in temps])
+    for ring in ("a", "b"):
+        missing = [(temp, volts) for temp in temps for volts in inputs if (ring, temp, volts) not in points]
+        if missing:
+            raise PlotError(f"{path}: ring {ring} has no frequency at {missing[0][0]:g} C, {missing[0][1]:g} V")
+        tables[f"freq_{ring}"] = np.array([[points[(ring, temp, volts)] for volts in inputs] for temp in temps])
     return np.array(temps), np.array(inputs), tables
 
 
@@ -224,7 +220,7 @@ def main():
 
     # Read everything before drawing anything
     sweeps = {corner: read_sweep(spec / "model" / corner / "model_sweep.csv") for corner in CORNERS}
-    tables = {corner: read_params(spec / "model" / corner / "model.params") for corner in CORNERS}
+    tables = {corner: read_table(spec / "model" / corner / "model_table.csv") for corner in CORNERS}
     wakeup = read_trace(spec / "wakeup" / "tt" / "wakeup_trace.txt")
     print(f"plots: read {spec}", flush=True)
 

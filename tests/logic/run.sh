@@ -3,7 +3,6 @@
 set -u -o pipefail
 
 build=${1:-build/logic}
-cases=tests/cases
 failures=0
 unknown_outputs=0
 status=0
@@ -48,20 +47,18 @@ expect_fatal() {
 }
 
 mkdir -p "$build"
-for image in zr_model_tb zr_logic_tb zr_reset_tb zr_model_top; do
+for image in zr_model_tb_table zr_model_tb_gap zr_logic_tb_nominal zr_logic_tb_mismatch zr_logic_tb_saturate \
+             zr_reset_tb_nominal zr_model_top_nominal zr_model_top_stall; do
     [ -f "$build/$image" ] || broken "$build/$image is missing"
 done
 
-# Model equations and its input checks
-run_bench model_table "$build/zr_model_tb" +model_params=$cases/logic_table.params
-expect_fatal model_no_plusarg "model_params=<file> is missing" "$build/zr_model_tb"
-expect_fatal model_no_file "can't open" "$build/zr_model_tb" +model_params=$build/no_such.params
-expect_fatal model_garbled "'O' is not a number" "$build/zr_model_tb" +model_params=$cases/logic_garbled.params
-expect_fatal model_short "freq_b takes 3 values, found 2" "$build/zr_model_tb" +model_params=$cases/logic_short.params
+# Model equations, and its check of the table
+run_bench model_table "$build/zr_model_tb_table"
+expect_fatal model_gap "ring B at 85 C and 0.1 V has 0 MHz" "$build/zr_model_tb_gap"
 
 # Model, control and trim unit together
 for name in nominal mismatch saturate; do
-    run_bench "logic_$name" "$build/zr_logic_tb" +case=$name +model_params=$cases/logic_$name.params
+    run_bench "logic_$name" "$build/zr_logic_tb_$name" +case=$name
 done
 
 # Model run used by the model bench, in both windows
@@ -69,7 +66,7 @@ check_model_run() {
     local window=$1 codes=$2
     local log=$build/model_top_$window.log
     echo "running the model run, win $window"
-    vvp -n "$build/zr_model_top" +model_params=$cases/logic_nominal.params +win=$window $top_settings > "$log" 2>&1
+    vvp -n "$build/zr_model_top_nominal" +win=$window $top_settings > "$log" 2>&1
     if ! grep -q '^conversions = 2$' "$log"; then
         broken "model run, win $window, ended without its count (see $log)"
     elif [ "$(grep -cE "^code = ($codes) code_win = $window temp_word = -?[0-9]+\$" "$log")" != 2 ]; then
@@ -81,15 +78,14 @@ check_model_run() {
 top_settings="+temp_c=27 +gain=12000 +offset=-4368 +conversions=2"
 check_model_run 0 "204|205|206"
 check_model_run 1 "3276|3277|3278"
-expect_fatal model_top_no_plusarg "+conversions=<n> is missing" "$build/zr_model_top" \
-    +model_params=$cases/logic_nominal.params +temp_c=27 +win=0 +gain=0 +offset=0
-expect_fatal model_top_stall "DONE did not toggle within 768 REF periods" "$build/zr_model_top" \
-    +model_params=$cases/logic_stall.params +win=0 $top_settings
+expect_fatal model_top_no_plusarg "+conversions=<n> is missing" "$build/zr_model_top_nominal" \
+    +temp_c=27 +win=0 +gain=0 +offset=0
+expect_fatal model_top_stall "DONE did not toggle within 768 REF periods" "$build/zr_model_top_stall" +win=0 $top_settings
 
 # Reset test. A run that ends early counts every sample it missed as unknown.
 echo "running reset"
 log=$build/reset.log
-vvp -n "$build/zr_reset_tb" +model_params=$cases/logic_nominal.params 2>&1 | tee "$log" | grep -v '\$finish called'
+vvp -n "$build/zr_reset_tb_nominal" 2>&1 | tee "$log" | grep -v '\$finish called'
 tally=$(sed -n 's/^reset test: [0-9]* checks, \([0-9]*\) failed, \([0-9]*\) unknown output bits.*$/\1 \2/p' "$log")
 if [ -n "$tally" ]; then
     failures=$((failures + ${tally% *}))

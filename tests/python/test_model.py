@@ -73,3 +73,27 @@ def test_table_inputs_cover_both_ranges():
     assert len(inputs) == model.PTAT_INPUTS + 2
     assert inputs[0] < 0.17 and 0.23 < inputs[model.PTAT_INPUTS - 1] < 0.304 * 0.99 + 1e-6
     assert inputs[-1] > 0.306
+
+
+def test_written_parameters_reach_the_model(tmp_path):
+    print("model: ideal channels through the written include, two 12-bit conversions")
+    ptat, ref = (0.20, 6e-4, 2e-7), (0.25, -1e-5, 0.0)
+    inputs = np.array(model.IDEAL_INPUTS)
+    table = np.full((2, 1, len(inputs)), model.IDEAL_MHZ_PER_V * inputs)
+    model.write_parameters(tmp_path / model.PARAMETERS, model.IDEAL_WAKE_US, ptat, ref, (27.0,), inputs, table)
+    binary = model.compile_model(tmp_path)
+    for temp in (-20.0, 85.0):
+        delta = temp - 27.0
+        ratio = np.polyval(ptat[::-1], delta) / np.polyval(ref[::-1], delta)
+        code, _ = model.model_code(binary, temp)
+        assert abs(code - 4096 * ratio) <= 1
+
+
+def test_table_file_lists_every_point(tmp_path):
+    temps, inputs = (-20.0, 27.0, 85.0), np.array([0.1, 0.2, 0.4])
+    table = np.arange(1.0, 19.0).reshape(2, 3, 3)
+    model.write_table(tmp_path / "table.csv", temps, inputs, table)
+    lines = (tmp_path / "table.csv").read_text().splitlines()
+    assert lines[0] == "ring,temp_c,input_v,freq_mhz"
+    assert len(lines) == 1 + table.size
+    assert lines[1] == "a,-20,0.1,1" and lines[-1] == "b,85,0.4,18"

@@ -7,16 +7,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "doc" / "plots.py"
 FIGURES = ("code_vs_temperature.png", "trim_error.png", "ring_frequency.png", "wakeup.png")
-PARAMS = """# stand-in
-wake_us 3.0
-vptat 0.196 0.00063 0
-vref 0.306 0 0
-temps 2 -30 90
-inputs 3 0.16 0.22 0.31
-freq_a -30 6.0 7.8 10.0
-freq_a 90 6.5 8.4 10.8
-freq_b -30 6.0 7.8 10.0
-freq_b 90 6.6 8.5 10.9
+TABLE = """ring,temp_c,input_v,freq_mhz
+a,-30,0.16,6.0
+a,-30,0.22,7.8
+a,-30,0.31,10.0
+a,90,0.16,6.5
+a,90,0.22,8.4
+a,90,0.31,10.8
+b,-30,0.16,6.0
+b,-30,0.22,7.8
+b,-30,0.31,10.0
+b,90,0.16,6.6
+b,90,0.22,8.5
+b,90,0.31,10.9
 """
 
 
@@ -27,7 +30,7 @@ def stand_in(folder):
         model.mkdir(parents=True)
         rows = [f"{temp},{2662 + 9 * temp},{temp + 0.1:.2f},0.10" for temp in (-20, 0, 27, 70, 85)]
         (model / "model_sweep.csv").write_text("temp_c,code,reading_c,error_c\n" + "\n".join(rows) + "\n")
-        (model / "model.params").write_text(PARAMS)
+        (model / "model_table.csv").write_text(TABLE)
     wakeup = folder / "spec" / "wakeup" / "tt"
     wakeup.mkdir(parents=True)
     lines = []
@@ -66,9 +69,9 @@ def test_figures_are_written(tmp_path):
 # Missing and garbled inputs
 def test_missing_file_fails(tmp_path):
     stand_in(tmp_path / "out")
-    (tmp_path / "out" / "spec" / "model" / "ss_cold" / "model.params").unlink()
+    (tmp_path / "out" / "spec" / "model" / "ss_cold" / "model_table.csv").unlink()
     done = run_script(tmp_path / "out", tmp_path / "doc")
-    assert_refused(done, "model.params")
+    assert_refused(done, "model_table.csv")
     assert not (tmp_path / "doc" / "code_vs_temperature.png").exists()
 
 
@@ -77,6 +80,13 @@ def test_garbled_sweep_fails(tmp_path):
     sweep = tmp_path / "out" / "spec" / "model" / "ff_hot" / "model_sweep.csv"
     sweep.write_text(sweep.read_text().replace("0.10", "n/a", 1))
     assert_refused(run_script(tmp_path / "out", tmp_path / "doc"), "model_sweep.csv")
+
+
+def test_table_with_a_hole_fails(tmp_path):
+    stand_in(tmp_path / "out")
+    table = tmp_path / "out" / "spec" / "model" / "tt" / "model_table.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True) if not line.startswith("b,90,0.22")))
+    assert_refused(run_script(tmp_path / "out", tmp_path / "doc"), "model_table.csv")
 
 
 def test_trace_without_first_count_fails(tmp_path):
