@@ -248,7 +248,7 @@ def write_parameters(path, wake_us, ptat, ref, temps, inputs, table):
     def statements(name, values, digits):
         return " ".join(f"{name}[{index}] = {value:.{digits}g};" for index, value in enumerate(values))
 
-    lines = ["// Model parameters from the block runs of this corner", f"wake_us = {wake_us:.6g};",
+    lines = ["// Model parameters of one corner, written by benches/model.py", f"wake_us = {wake_us:.6g};",
              statements("vptat_coeff", ptat, 9), statements("vref_coeff", ref, 9), "",
              f"temp_count = {len(temps)};", statements("table_temp", temps, 6),
              f"input_count = {len(inputs)};", statements("table_input", inputs, 6), ""]

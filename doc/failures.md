@@ -168,6 +168,27 @@ Two effects of the simulator set how the bench measures:
   over 15 to 19 edges, where the bench's own window stays within 0.09%. The model bench keeps its
   table, and runs its 15 decks at once instead (a corner in 2.7 minutes on 8 cores, 16 CPU minutes).
 
+The generator-alone bench (gen_model) was meant to take the zr_gen fault over from the model bench. It
+runs zr_gen's curves through the model with both channels at 40 MHz/V, so the code follows V_PTAT/V_REF
+exactly, and costs about 11 CPU seconds a corner. It does not catch the fault. `signoff sim
+signoff/zarin_ratio.toml gen_model` at each corner, commit 5c59a0c, clean and on a copy with the fault
+applied, gave:
+
+| Corner | gen_trim_error, clean | With the zr_gen fault |
+|---|---|---|
+| tt | 1.125 C | 1.3125 C |
+| ss_cold | 1.000 C | 1.0625 C |
+| ff_hot | 0.8125 C | 1.125 C |
+
+The fault raises V_PTAT by about 0.12 V and V_REF by about 0.07 V and bends neither much, so their ratio
+stays close to a straight line in temperature, and a channel proportional to its input passes only that
+ratio. The model bench reads 3.44 C at ff_hot with the fault because its channels are not proportional,
+and the raised inputs (0.29 to 0.37 V at ff_hot, against 0.17 to 0.28 V clean) sit on another part of
+the drawn pair's f(V). A pure power law with the channel's exponents (0.55 to 0.85) applied to the fitted
+quadratics gives only 0.4 to 0.8 C with the fault, so the term most likely lies in how f(V) departs from
+a power law at the raised inputs. No table run of the faulted pair confirmed that step. The fault stays on
+trim_error, and gen_trim_error bounds the generator's own share of the trim error.
+
 ## Attempts at missed limits
 
 ### ratio_spread (1-sigma of the untrimmed reading at 27 C, at most 4 C)
