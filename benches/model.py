@@ -384,15 +384,16 @@ def generator_curves(folder, head):
 
 
 def generator_alone(folder, head):
-    """Trim error of the generator's curves through the model, with both channels ideal."""
+    """Trim error and ratio at 85 C of the generator's curves through the model, with both channels ideal."""
     _, _, ptat, ref = generator_curves(folder, head)
     inputs = np.array(IDEAL_INPUTS)
     table = np.full((2, 1, len(inputs)), IDEAL_MHZ_PER_V * inputs)
     print(f"model: both channels at {IDEAL_MHZ_PER_V:g} MHz/V")
     write_parameters(folder / PARAMETERS, IDEAL_WAKE_US, ptat, ref, (27.0,), inputs, table)
 
-    _, errors = trimmed_sweep(compile_model(folder), SWEEP_TEMPS)
+    codes, errors = trimmed_sweep(compile_model(folder), SWEEP_TEMPS)
     print(f"trim_error_c = {max(abs(error) for error in errors.values()):.4f}")
+    print(f"ratio_85 = {codes[85.0] / 2 ** CODE_BITS:.4f}")
 
 
 def whole_core(folder, head):

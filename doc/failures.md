@@ -186,8 +186,14 @@ ratio. The model bench reads 3.44 C at ff_hot with the fault because its channel
 and the raised inputs (0.29 to 0.37 V at ff_hot, against 0.17 to 0.28 V clean) sit on another part of
 the drawn pair's f(V). A pure power law with the channel's exponents (0.55 to 0.85) applied to the fitted
 quadratics gives only 0.4 to 0.8 C with the fault, so the term most likely lies in how f(V) departs from
-a power law at the raised inputs. No table run of the faulted pair confirmed that step. The fault stays on
-trim_error, and gen_trim_error bounds the generator's own share of the trim error.
+a power law at the raised inputs. No table run of the faulted pair confirmed that step.
+
+What the fault does change is the ratio itself. Through ideal channels the code at 85 C reads
+V_PTAT/V_REF = 0.9465 at tt, 1.0332 at ff_hot and 0.8684 at ss_cold with the fault (`signoff sim` of
+gen_model on a patched copy of commit d3205e5), against 0.7634 clean at tt. A channel proportional to its
+input passes that ratio to the rings, so the generator must hold it under the ring ratio's ceiling of 0.92
+on its own. The bench prints it as ratio_85, the project row gen_ratio_ceiling holds it at 0.92 or less,
+and the fault is aimed there. gen_trim_error stays as the generator's own share of the trim error.
 
 ## Attempts at missed limits
 
