@@ -190,7 +190,7 @@ a power law at the raised inputs. No table run of the faulted pair confirmed tha
 
 What the fault does change is the ratio itself. Through ideal channels the code at 85 C reads
 V_PTAT/V_REF = 0.9465 at tt, 1.0332 at ff_hot and 0.8684 at ss_cold with the fault (`signoff sim` of
-gen_model on a patched copy of commit d3205e5), against 0.7634 clean at tt. A channel proportional to its
+gen_model on a patched copy of commit c92760c), against 0.7634 clean at tt. A channel proportional to its
 input passes that ratio to the rings, so the generator must hold it under the ring ratio's ceiling of 0.92
 on its own. The bench prints it as ratio_85, the project row gen_ratio_ceiling holds it at 0.92 or less,
 and the fault is aimed there. gen_trim_error stays as the generator's own share of the trim error.
