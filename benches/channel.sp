@@ -1,4 +1,4 @@
-ZARIN-RATIO channel: ring frequency and channel current against transconductor input
+ZARIN-RATIO channel: ring frequency, current and stage swing against transconductor input
 .include ../build/netlist/zr_bias.spice
 .include ../build/netlist/zr_gm.spice
 .include ../build/netlist/zr_vco.spice
@@ -35,24 +35,25 @@ XLOAD clk_out clk vdd 0 sg13g2_buf_1
 .ic v(outp)=0
 
 .control
-let inputs = vector(6)
+let inputs = vector(7)
 let inputs[0] = 0.15
 let inputs[1] = 0.18
 let inputs[2] = 0.21
 let inputs[3] = 0.24
 let inputs[4] = 0.27
 let inputs[5] = 0.30
+let inputs[6] = 0.34
 setplot const
-let freqs = vector(6)
-let currents = vector(6)
+let freqs = vector(7)
+let currents = vector(7)
 let k = 0
-foreach label 150 180 210 240 270 300
+foreach label 150 180 210 240 270 300 340
   let vin_now = const.inputs[const.k]
   echo "channel: input $&vin_now V"
   destroy all
   reset
   alter VIN dc = $&vin_now
-  save clk vdd i(VSENSE) xgm.fb
+  save clk vdd i(VSENSE) xgm.fb outp outn xvco.net1 xvco.net2 xvco.net3 xvco.net4 xvco.net5 xvco.net6
 
   * size the run from its first periods, or stop at 40 us, which then fails the run
   stop when time > 1.5u
@@ -81,6 +82,49 @@ foreach label 150 180 210 240 270 300
   echo "restorer_low_pct_$label = $&low_pct"
   echo "restorer_high_pct_$label = $&high_pct"
   echo "duty_$label = $&duty"
+
+  * levels of one output of each stage and the peak of its differential swing
+  let s1_vd = v(xvco.net1) - v(xvco.net2)
+  let s2_vd = v(xvco.net3) - v(xvco.net4)
+  let s3_vd = v(xvco.net5) - v(xvco.net6)
+  let s4_vd = v(outp) - v(outn)
+  meas tran s1_low min v(xvco.net1) from=$&t_start to=$&t_stop
+  meas tran s1_high max v(xvco.net1) from=$&t_start to=$&t_stop
+  meas tran s1_diff max s1_vd from=$&t_start to=$&t_stop
+  meas tran s2_low min v(xvco.net3) from=$&t_start to=$&t_stop
+  meas tran s2_high max v(xvco.net3) from=$&t_start to=$&t_stop
+  meas tran s2_diff max s2_vd from=$&t_start to=$&t_stop
+  meas tran s3_low min v(xvco.net5) from=$&t_start to=$&t_stop
+  meas tran s3_high max v(xvco.net5) from=$&t_start to=$&t_stop
+  meas tran s3_diff max s3_vd from=$&t_start to=$&t_stop
+  meas tran s4_low min v(outp) from=$&t_start to=$&t_stop
+  meas tran s4_high max v(outp) from=$&t_start to=$&t_stop
+  meas tran s4_diff max s4_vd from=$&t_start to=$&t_stop
+  let s1_low_mv = 1000*s1_low
+  let s1_high_mv = 1000*s1_high
+  let s1_diff_mv = 1000*s1_diff
+  let s2_low_mv = 1000*s2_low
+  let s2_high_mv = 1000*s2_high
+  let s2_diff_mv = 1000*s2_diff
+  let s3_low_mv = 1000*s3_low
+  let s3_high_mv = 1000*s3_high
+  let s3_diff_mv = 1000*s3_diff
+  let s4_low_mv = 1000*s4_low
+  let s4_high_mv = 1000*s4_high
+  let s4_diff_mv = 1000*s4_diff
+  echo "stage1_low_mv_$label = $&s1_low_mv"
+  echo "stage1_high_mv_$label = $&s1_high_mv"
+  echo "stage1_diff_mv_$label = $&s1_diff_mv"
+  echo "stage2_low_mv_$label = $&s2_low_mv"
+  echo "stage2_high_mv_$label = $&s2_high_mv"
+  echo "stage2_diff_mv_$label = $&s2_diff_mv"
+  echo "stage3_low_mv_$label = $&s3_low_mv"
+  echo "stage3_high_mv_$label = $&s3_high_mv"
+  echo "stage3_diff_mv_$label = $&s3_diff_mv"
+  echo "stage4_low_mv_$label = $&s4_low_mv"
+  echo "stage4_high_mv_$label = $&s4_high_mv"
+  echo "stage4_diff_mv_$label = $&s4_diff_mv"
+
   let f_mhz = 20/cycles20/1e6
   let i_ua = iring*1e6
   let r_kohm = vfb/iring/1e3
@@ -96,9 +140,9 @@ foreach label 150 180 210 240 270 300
 end
 
 * exponents of f against input and of f against current over the range
-let power_vin = ln(freqs[5]/freqs[0])/ln(inputs[5]/inputs[0])
-let power_i = ln(freqs[5]/freqs[0])/ln(currents[5]/currents[0])
-let power_i_hi = ln(freqs[5]/freqs[3])/ln(currents[5]/currents[3])
+let power_vin = ln(freqs[6]/freqs[0])/ln(inputs[6]/inputs[0])
+let power_i = ln(freqs[6]/freqs[0])/ln(currents[6]/currents[0])
+let power_i_hi = ln(freqs[6]/freqs[3])/ln(currents[6]/currents[3])
 echo "power_vin = $&power_vin"
 echo "power_i = $&power_i"
 echo "power_i_high = $&power_i_hi"
