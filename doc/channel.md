@@ -131,3 +131,26 @@ Every table in this section comes from `signoff sim` of bench channel_ramp at ea
 | ff_hot | 0.672 | 0.671 | 0.714 |
 
 The candidate misses the goal at all three corners and was not run at the crossings. Its swing still depends on the current: a rising node cannot pass its own input plus the pair's VSG until that input has fallen, and near the top the tail leaves saturation at ss_cold and 1.1 V. The attempts and the next step are recorded in the design failures document, under the channel.
+
+## Clamp study
+
+The ring_clamp_study testbench shows how far a clamped current-sink stage can go before an amplifier is designed. Each node of a zr_vco_ramp-like ring (sinks of 4u/2u) has a PMOS clamp to VSS, and the shared clamp gate is held by an ideal integrator so that a replica clamp carrying half the tail current sits at `vtop` (0.45 V by default). An ideal current source replaces the transconductor and scales the current as a 600 kOhm transconductor would, from 0.25 uA at 0.15 V to 0.567 uA at 0.34 V. It prints `f_mhz_*`, the top and bottom levels of one node, the replica level and `power_i`. You run it with
+
+```
+signoff sim sweeps/channel_ramp.toml ring_clamp_study --corner tt --out build/study_tt
+signoff sim sweeps/channel_ramp.toml ring_clamp_study --corner ff_hot --at vtop=0.3 --out build/study_ff_hot_v30
+```
+
+Every figure below comes from `signoff sim` of bench ring_clamp_study, commit 30fc942. One run takes 3.0 to 3.8 CPU minutes, because the clamp loop is given 5 us to settle at every current.
+
+| Equivalent input (V) | f tt (MHz) | f ss_cold (MHz) | f ff_hot (MHz) | f ff_hot, vtop 0.30 V (MHz) | top tt (mV) | top ss_cold (mV) | top ff_hot (mV) | top ff_hot, vtop 0.30 V (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | 8.50 | 8.12 | 9.89 | 12.36 | 416 | 439 | 341 | 257 |
+| 0.18 | 10.12 | 9.69 | 11.29 | 14.48 | 418 | 440 | 362 | 264 |
+| 0.21 | 11.73 | 11.24 | 12.78 | 16.59 | 419 | 440 | 374 | 269 |
+| 0.24 | 13.32 | 12.78 | 14.31 | 18.68 | 421 | 441 | 382 | 272 |
+| 0.27 | 14.89 | 14.31 | 15.84 | 20.75 | 422 | 441 | 387 | 274 |
+| 0.30 | 16.45 | 15.83 | 17.38 | 22.79 | 422 | 441 | 391 | 276 |
+| 0.34 | 18.50 | 17.84 | 19.42 | 25.48 | 423 | 442 | 395 | 278 |
+
+The exponent of f against current is 0.950 at tt, 0.962 at ss_cold, and 0.824 at ff_hot (0.884 with vtop at 0.30 V). At tt and ss_cold the clamp holds the top level within 7 mV over the range. At ff_hot the nodes turn before they reach the clamp, so the top level still follows the current.

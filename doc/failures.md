@@ -212,13 +212,13 @@ The present ring reaches 0.785 at tt, 0.849 at ss_cold and 0.557 at ff_hot, and 
 |---|---|---|
 | 1 | NMOS loads in triode (0.15u/20u), load gate held by a replica half stage at a quarter of the tail current, ideal amplifier | 0.758 tt, 0.841 ss_cold |
 | 2 | NMOS current sinks of half the tail current in place of the loads (zr_vco_ramp) | 0.868 tt, 1.090 ss_cold, 0.672 ff_hot |
-| 3 | attempt 2 with 4u/2u sinks and a PMOS clamp on every node, clamp gate held by a replica clamp at half the tail current, ideal amplifier | 0.950 tt, 0.962 ss_cold, 0.825 ff_hot (clamp at 0.45 V), 0.885 ff_hot (clamp at 0.30 V) |
+| 3 | attempt 2 with 4u/2u sinks and a PMOS clamp on every node, clamp gate held by a replica clamp at half the tail current, ideal current and ideal amplifier | 0.950 tt, 0.962 ss_cold, 0.824 ff_hot (clamp at 0.45 V), 0.884 ff_hot (clamp at 0.30 V) |
 
-Attempts 1 and 3 ran in a scratch ngspice deck that is not part of the project: the kit's models at the corner's process, supply and temperature, an ideal current source of 0.25 to 0.57 uA into the ring's input diode, and a transconductance into 1 pF in place of the amplifier. Attempt 2 ran through the channel_ramp bench (commit 15088ca). None was run at the crossings, and no wake-up, headroom or mismatch run was made.
+Attempt 2 ran through the channel_ramp bench (commit 15088ca). The figures of attempt 3 in the table come from the ring_clamp_study bench (commit 30fc942), which drives the ring's input diode with an ideal current of 0.25 to 0.57 uA and holds the clamp gate with a transconductance into 1 pF in place of the amplifier. Attempt 1 and the side runs named under attempt 3 ran in scratch ngspice decks of the same kind that are not part of the project, with the kit's models at the corner's process, supply and temperature. None of the three was run at the crossings, and no wake-up, headroom or mismatch run was made.
 
-- **Attempt 1.** The replica held its output at 0.30 V, but the ring nodes peaked at 0.19 to 0.24 V, and the load gate had to reach 1.02 V at ss_cold and 1.07 V at tt. The load's overdrive is comparable to the swing and changes by about 2:1 over the current range, so the shape of its I-V curve changes with current. The nodes never settle within a half period, so the load's resistance near the crossing, 1/(k V_ov), sets the delay instead of V_sw/I. A load that stays linear over the swing needs an overdrive several times the swing, which does not fit under 1.1 V at ss_cold. With a 0.15 V reference the replica could not reach its level at all below a 1.2 V gate. Next fix: a stage whose nodes ramp at a current proportional to I between fixed levels.
+- **Attempt 1.** The replica held its output at 0.30 to 0.35 V, but the ring nodes peaked at 0.19 to 0.24 V, and the load gate had to reach 1.02 V at ss_cold and 1.07 V at tt. The load's overdrive is comparable to the swing and changes by about 2:1 over the current range, so the shape of its I-V curve changes with current. The nodes never settle within a half period, so the load's resistance near the crossing, 1/(k V_ov), sets the delay instead of V_sw/I. A load that stays linear over the swing needs an overdrive several times the swing, which does not fit under 1.1 V at ss_cold. With a 0.15 V reference the replica stayed above its level (0.17 to 0.30 V) with the gate at 0.82 to 1.25 V. Next fix: a stage whose nodes ramp at a current proportional to I between fixed levels.
 - **Attempt 2.** Each node ramps at I/(2C), but its top level still follows the current. At ff_hot a rising node cannot pass its falling input plus the pair's VSG, which grows as n UT ln(I), so the swing grows from 574 to 702 mV and the exponent falls to 0.672. At ss_cold and 1.1 V the tail leaves saturation near the top, the swing falls from 947 to 921 mV, and the exponent rises to 1.090. Next fix: clamp each node at a level that does not depend on the current, with the crossing below the pair's VSG.
-- **Attempt 3.** The replica-held clamp fixed the top level at tt and ss_cold (0.42 to 0.44 V). The sinks had to be wide as well: with 1u/4u sinks in moderate inversion tt gave 0.902, with 2u/2u 0.946, with 8u/2u 0.959 at 6.2 MHz. The same clamp with its gate at VSS instead of a replica gave 0.849 tt, 0.883 ss_cold and 0.806 ff_hot. At ff_hot the pair's VSG is below the clamp level, so the nodes peak at 0.34 to 0.40 V (0.26 to 0.28 V with a 0.30 V clamp) and never reach the clamp, and the input-plus-VSG limit of attempt 2 remains. A pair of 0.3 um width did not help (0.845 and 0.857). Next fix: a pair whose VSG at ff_hot stays above the clamp level (a longer pair, or a clamp level taken from a replica of the pair's own VSG), then a real amplifier in place of the ideal one, with its phase margin, its wake-up from a gate held in power-down, the headroom at ss_cold and 1.1 V, and the spread bench.
+- **Attempt 3.** The replica-held clamp fixed the top level at tt and ss_cold (0.42 to 0.44 V, replica at 0.45 to 0.46 V). The sinks had to be wide as well: with 1u/4u sinks in moderate inversion tt gave 0.902, with 2u/2u 0.946, with 8u/2u 0.959 at 6.2 MHz. The same clamp with its gate at VSS instead of a replica gave 0.849 tt, 0.883 ss_cold and 0.806 ff_hot. At ff_hot the pair's VSG is below the clamp level, so the nodes peak at 0.34 to 0.40 V (0.26 to 0.28 V with a 0.30 V clamp) and never reach the clamp, and the input-plus-VSG limit of attempt 2 remains. A pair of 0.3 um width did not help (0.845 and 0.857). Next fix: a pair whose VSG at ff_hot stays above the clamp level (a longer pair, or a clamp level taken from a replica of the pair's own VSG), then a real amplifier in place of the ideal one, with its phase margin, its wake-up from a gate held in power-down, the headroom at ss_cold and 1.1 V, and the spread bench.
 
 ### CI time (at most 200 CPU minutes, and 30 minutes on 8 cores)
 
