@@ -110,7 +110,7 @@ The transconductor is exact, so the exponent against input equals the exponent a
 
 ## Current-sink candidate (zr_vco_ramp)
 
-zr_vco_ramp keeps the input mirror, the tails, the pairs and the hold scheme of zr_vco, and replaces each stage's diode and cross-coupled loads with two NMOS current sinks of half the tail current each. The pair steers the whole tail into one node, which rises at I/(2C) while the other falls at I/(2C), and the nodes swing close to the rails. No amplifier is needed. The sinks' bias branch is sized to add half the channel current (0.12 to 0.32 uA), which was not measured. The macro, zr_pair and the drawn layout still use zr_vco.
+zr_vco_ramp keeps the input mirror, the tails, the pairs and the hold scheme of zr_vco, and replaces each stage's diode and cross-coupled loads with two NMOS current sinks of half the tail current each. The pair steers the whole tail into one node, which rises at I/(2C) while the other falls at I/(2C). With no clamp the nodes swing over most of the supply (0.82 to 0.95 V at tt and ss_cold, 0.57 to 0.70 V at ff_hot). No amplifier is needed. The sinks' bias branch is sized to add half the channel current (0.12 to 0.32 uA), which was not measured. The macro, zr_pair and the drawn layout still use zr_vco.
 
 Every table in this section comes from `signoff sim` of bench channel_ramp at each corner, commit 15088ca, on the schematics. The ring current equals that of the present ring within 0.001 uA.
 
