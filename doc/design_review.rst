@@ -215,8 +215,8 @@ logic work that follows the drawn pair.
      - The logic bench had no model parameters in a clean clone.
      - serious
      - Drive the logic bench's model from fixed test frequencies kept in tests/cases.
-     - row logic_bench: the logic testbench drives the model from the parameter files
-       tests/cases/logic_*.params (10 and 8 MHz, a 3% slow ring, a ratio of 2.2), with no corner
+     - row logic_bench: the logic testbench compiles the model with the test frequencies of
+       tests/cases/logic_*.svh (10 and 8 MHz, a 3% slow ring, a ratio of 2.2), with no corner
    * - T3
      - Agreement checked only at the model table's own temperatures cannot see its interpolation.
      - minor
