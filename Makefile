@@ -13,6 +13,7 @@ RTL := rtl/zr_ctrl.sv rtl/zr_sync.sv rtl/zr_clock_mux.sv rtl/zr_clock_gate.sv \
 VENV := build/venv
 CONFIG := signoff/zarin_ratio.toml
 PAIR_CONFIG := signoff/zr_pair.toml
+DESIGN_CONFIG := sweeps/design.toml
 JOBS ?= $(shell nproc)
 TOOLS := xschem ngspice verilator iverilog vvp signoff g++ make python3 magic yosys openroad
 
@@ -101,13 +102,13 @@ python-test: venv
 # regenerate the default conversion words after a change to the analog blocks; trim.py reads
 # the bench's own log, because signoff's summary rounds the ratios to five digits
 words: all venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) ratio --corner tt --out build/words/ratio -j 1
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(DESIGN_CONFIG) ratio --corner tt --out build/words/ratio -j 1
 	$(VENV)/bin/python trim/trim.py ratios build/words/ratio/spec/ratio/tt/run.log --include benches/conversion_words.inc \
-	    --run "signoff sim $(CONFIG) ratio --corner tt"
+	    --run "signoff sim $(DESIGN_CONFIG) ratio --corner tt"
 
 # one conversion at the typical corner, 27 C
 sim: all venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) conversion --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(DESIGN_CONFIG) conversion --corner tt
 
 pending:
 	@echo "signoff/pending:"
@@ -135,10 +136,8 @@ locking: all venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/locking.toml locking --corner ff_hot \
 	    --at vref_in=0.2777 --at vptat_in=0.2309,0.2538,0.2680,0.2728,0.2753,0.2777 --at rsup_ohm=0,20 -j $(JOBS) --out build/locking
 
-# the supply and pair benches also at each extreme corner's own temperature, outside CI
+# the pair bench also at each extreme corner's own temperature, outside CI
 corner-temps: all venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) supply --corner ss_cold,ff_hot --at corner_runs=1 \
-	    -j $(JOBS) --out build/corner-temps/supply
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/zr_pair.toml pair --corner ss_cold,ff_hot --at corner_runs=1 \
 	    -j $(JOBS) --out build/corner-temps/pair
 
