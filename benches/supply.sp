@@ -1,24 +1,18 @@
-ZARIN-RATIO supply: reading at 1.1 and 1.3 V, at 27 C and, with corner_runs=1, at the corner temperature
+ZARIN-RATIO supply: reading at 1.1 and 1.3 V, at 27 C and at the corner temperature
 .include analog.inc
 BTEMP temp_node 0 V={temper}
-
-* Run the corner temperature as well only when asked (make corner-temps), because the
-* row is at 27 C and the extra runs double the bench's time
-.param corner_runs=0
-BRUNS runs_node 0 V={corner_runs}
 
 * Start from the operating point with PD_N high and the positive output of each ring
 * held low, so that both rings start unbalanced and the wake-up is not simulated
 .ic v(xa.ring_p_a)=0 v(xa.ring_p_b)=0
 
 .control
-save temp_node runs_node
+save temp_node
 op
 let corner_temp = v(temp_node)
-let corner_runs = v(runs_node)
 set corner_celsius = $&corner_temp
 set temps = ( 27 )
-if corner_runs gt 0.5 and abs(corner_temp - 27) gt 0.01
+if abs(corner_temp - 27) gt 0.01
   set temps = ( 27 $corner_celsius )
 end
 
@@ -88,12 +82,13 @@ foreach celsius $temps
   end
 end
 
-* the specification's row is at 27 C; the corner temperature is printed beside it when run
+* shift at 27 C, and at the corner temperature, which at 27 C reuses the same two runs
 let shift_c = abs(readings[1] - readings[0])
 echo "shift_c = $&shift_c"
+let shift_corner_c = shift_c
 if k gt 2
   let shift_corner_c = abs(readings[3] - readings[2])
-  echo "shift_corner_c = $&shift_corner_c"
 end
+echo "shift_corner_c = $&shift_corner_c"
 .endc
 .end
