@@ -29,6 +29,13 @@ let t_swap = third_a + 16*slowest
 if third_b gt third_a
   let t_swap = third_b + 16*slowest
 end
+
+* Move a swap that falls before the sizing stop (fast rings) to the stop, so that the
+* settling time still counts from the real swap
+let t_sized = time[length(time) - 1]
+if t_swap lt t_sized
+  let t_swap = t_sized
+end
 let t_swap_end = t_swap + 1e-9
 let t_second = t_swap + 8*slowest
 let t_end = t_second + 15*slowest

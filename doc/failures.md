@@ -129,6 +129,13 @@ carries. Attempts at a limit that is still missed are recorded under the row's n
   period measurement, because the run was sized from the slower ring before the swap with only two
   periods to spare, and with mismatch the other channel ran slower after it. Spread now leaves 8 periods
   and supply 7 periods of room.
+- **Swap before the sizing stop.** The spread and supply benches size their run from the first periods
+  after a stop at 1.5 us. At ff_hot, 1.3 V, 85 C the rings run at about 12.7 MHz and the planned swap
+  (1.43 us) fell before the stop, so the swap came at 1.5 us while the second window was still timed from
+  the planned swap, after about 7 periods of settling instead of 8. A swap due before the stop now moves
+  to the stop. The reading at ff_hot, 1.3 V, 85 C went from 118.88 to 118.32 C and shift_corner_c from
+  3.55 to 2.99 C (`signoff sim` of supply at ff_hot). The other supply runs and the spread runs at tt swap
+  after 2 us and are unchanged.
 - **CI reported no CPU time.** `.ci/run` piped the shell's `times` into `tail`, which runs it in a subshell
   with no children, so it printed 0.0 minutes. It now writes `times` to a file from the script's own shell.
 - **Ring ports in reverse.** d_cosim packs the first node of a vector into its most significant bit, so
