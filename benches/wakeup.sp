@@ -16,7 +16,7 @@ meas tran t_first when v(busy)=0.5 rise=1
 let first_count_us = (t_first - t_enable)*1e6
 echo "first_count_us = $&first_count_us"
 
-* run on until both rings have given the 41 edges measured below, with 10% to spare
+* run on until both rings have given the 25 edges measured below, with 10% to spare
 let lookback = t_first - 1.5e-6
 meas tran recent_a trig v(xm.clk_a) val=0.5 rise=1 td=$&lookback targ v(xm.clk_a) val=0.5 rise=3 td=$&lookback
 meas tran recent_b trig v(xm.clk_b) val=0.5 rise=1 td=$&lookback targ v(xm.clk_b) val=0.5 rise=3 td=$&lookback
@@ -24,17 +24,18 @@ let slowest = recent_a/2
 if recent_b gt recent_a
   let slowest = recent_b/2
 end
-let t_checked = t_first + 1e-6 + 45*slowest
+let t_checked = t_first + 1e-6 + 28*slowest
 delete all
 stop when time > $&t_checked
 resume
 
-* final periods: 40 cycles, 1 us into the first half window
+* Take the final periods over 24 cycles, 1 us into the first half window. At ff_hot, 85 C
+* the rings beat about every 10 cycles, and 24 cycles set the same settling times as 40.
 let final_start = t_first + 1e-6
-meas tran final_a trig v(xm.clk_a) val=0.5 rise=1 td=$&final_start targ v(xm.clk_a) val=0.5 rise=41 td=$&final_start
-meas tran final_b trig v(xm.clk_b) val=0.5 rise=1 td=$&final_start targ v(xm.clk_b) val=0.5 rise=41 td=$&final_start
-let period_a = final_a/40
-let period_b = final_b/40
+meas tran final_a trig v(xm.clk_a) val=0.5 rise=1 td=$&final_start targ v(xm.clk_a) val=0.5 rise=25 td=$&final_start
+meas tran final_b trig v(xm.clk_b) val=0.5 rise=1 td=$&final_start targ v(xm.clk_b) val=0.5 rise=25 td=$&final_start
+let period_a = final_a/24
+let period_b = final_b/24
 
 * scan 8-cycle windows from the enable edge to 8 cycles past the first count;
 * the end of the last window off by more than 1% is when the ring settled
