@@ -6,6 +6,10 @@ ZARIN-RATIO power-down: analog supply current with EN low, after a reset and aft
 set xtrtol=7
 save i(VDDA) xm.pd_n busy xm.swap xm.clk_b
 
+* Use the span bench's reltol of 5e-4, which runs 2.5 times faster than 1e-4 and gave both
+* currents within 0.01% at ff_hot. Only the time at which EN drops moves with the ring periods.
+option reltol=5e-4
+
 * EN low after the reset until 10 us, then high until the control swaps the channels
 let supply = @VDDA[dc]
 let half = supply/2
