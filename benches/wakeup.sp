@@ -7,7 +7,7 @@ set xtrtol=7
 save en_source busy xm.clk_a xm.clk_b
 
 * Use the span bench's reltol of 5e-4, which runs three times faster than 1e-4. It moved the
-* first count and the settling lead by at most 0.03 us at ff_hot and ss_cold.
+* first count and the settling lead by at most 0.03 us at each corner.
 option reltol=5e-4
 
 * stop at the first count, or at 36 us, which then fails the run
