@@ -223,3 +223,80 @@ logic work that follows the drawn pair.
      - Check the model against the transistors at 0 and 70 C too, off the table's grid.
      - row model_agreement: the model bench takes its table at -30, 5, 45 and 90 C and compares at
        -20, 0, 27, 70 and 85 C
+
+Review of the signed-off macro
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Ring frequency follows the current to a power of 0.55 at ff_hot (0.78 at tt, 0.85 at ss_cold),
+       because each stage swings only by its load's VGS. At ff, 85 C the reading moves 3.55 C between
+       1.1 and 1.3 V, against 0.40 C at 27 C, where the supply row stopped.
+     - serious
+     - Not fixed yet. A stage whose swing does not follow its current is needed. Three attempts (a
+       replica-held triode load, a current-sink stage, a replica-held clamp) are recorded in
+       doc/failures.md, the best at 0.950, 0.962 and 0.824 with an ideal amplifier. The supply bench
+       now runs the corner's own temperature in CI.
+     - channel bench at every corner (stretch row channel_power) and at the crossings, tabled in
+       doc/channel.md; project row supply_shift_corner at every corner. Both stand in signoff/pending.
+   * - E2
+     - The logic's VDDD current comes from switching activities set by hand, and it exceeds the
+       analog's current.
+     - serious
+     - Not yet. Power from a gate-level simulation of the routed netlist.
+     - not yet: the logic-energy work
+   * - E3
+     - The flow script kept its figures in a stamped cache and started once a corner.
+     - minor
+     - The locked row logic_leakage runs at tt alone, so the flow runs once, in the bench's own run
+       folder, with no cache and no lock.
+     - flow bench, run once
+   * - E4
+     - The planted fault in zr_gen reran the model bench at every corner.
+     - serious
+     - The bench gen_model runs zr_gen's curves through the model with ideal channels and prints the
+       generator's trim error (project row gen_trim_error) and V_PTAT/V_REF at 85 C (project row
+       gen_ratio_ceiling). Through ideal channels the fault moves the trim error by at most 0.31 C, so it
+       is aimed at gen_ratio_ceiling, which it lifts to 0.95 at tt and 1.03 at ff_hot.
+     - faults check; rows gen_trim_error and gen_ratio_ceiling; `.ci/run` CPU time
+   * - E5
+     - Half of the real-number model parsed its parameter file.
+     - minor
+     - The model bench writes the parameters as a SystemVerilog include in its run folder, and the
+       logic bench compiles the model with the test frequencies of tests/cases/logic_*.svh.
+     - model bench; logic bench
+   * - E6
+     - The layout script of the pair had grown to 1082 lines with its own track assignment.
+     - minor
+     - Not yet. The rings are redrawn with explicit coordinates and a few paint procedures once the new
+       stage is chosen.
+     - not yet: the redraw of the rings
+   * - N1
+     - The supply mode's trim at 27 C cannot see V_REF(T).
+     - serious
+     - Not yet. Budget the term as VDDA dV / V_REF.
+     - not yet: the supply-voltage mode
+   * - N2
+     - Once zr_gen and zr_bias are drawn, faults that patch only schematics move no row.
+     - serious
+     - Not yet. Each circuit fault patches the schematic and the leaf's Magic script alike.
+     - not yet: the drawn core
+   * - N3
+     - The plan's CI arithmetic did not close.
+     - serious
+     - Each bench that this work added or lengthened names its CPU minutes and the cut that pays for it
+       in the README's CI table, and a clean-clone run limited to 2 cores is recorded there.
+     - `.ci/run` CPU time on a clean clone, on 2 cores, in the README
+   * - N4
+     - A linear channel does not give 0.1 C a code.
+     - minor
+     - Not yet. Count both edges of the restored PTAT clock.
+     - not yet: the finer codes

@@ -50,11 +50,13 @@ ff_hot (ff, 1.3 V, 85 C, fast passives).
 | Bias start-up, supply ramp and PD_N edge | at most 5 us | 0.26, 1.97 us | 2.23, 2.84 us | 0.40, 0.68 us | startup | schematic |
 | Phase margin: transconductors at V_IN 0.18 and 0.31 V, zr_gen core follower | at least 45 deg | 73.8, 74.1, 62.1 | 76.8, 77.1, 66.8 | 70.2, 70.7, 59.0 | loop | schematic |
 | Reading shift between 1.1 and 1.3 V at 27 C, whole core | at most 2 C | 0.40 C | 0.37 C | 0.14 C | supply | extracted pair |
-| The same at the corner's own temperature (`make corner-temps`, outside CI) | | | 0.30 C | 3.55 C | supply | extracted pair |
+| The same at the corner's own temperature (project row; goal 0.5 C) | at most 2.0 C | 0.40 C | 0.30 C | 2.99 C, unmet | supply | extracted pair |
 | Reading shift between 1.1 and 1.3 V at 27 C, pair alone | at most 2 C | 0.002 C | 0.017 C | 0.341 C | pair | extracted layout |
 | The same at the corner's own temperature (`make corner-temps`, outside CI) | | | 0.164 C | 7.96 C | pair | extracted layout |
 | f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.824 | 0.766 | 0.895 | span | extracted pair |
-| Ring frequency against input, exponent (project stretch row) | at least 0.9 | 0.78 | 0.85 | 0.55 | channel | schematic |
+| Ring frequency against input from 0.15 to 0.34 V, exponent (project stretch row; goal 0.97) | at least 0.9 | 0.785 | 0.849 | 0.557 | channel | schematic |
+| Error after a two-point trim, generator alone through the model with ideal channels (project row) | at most 2.0 C | 1.125 C | 1.000 C | 0.813 C | gen_model | model |
+| V_PTAT/V_REF at 85 C through ideal channels (project row) | at most 0.92 | 0.763 | | | gen_model | model |
 | Failed checks of the logic testbench around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | logic | RTL |
 | Failed checks of the control's sequence test; of the trim unit against the trim procedure | 0; 0 | 0; 0 | | | rtl, trim_rtl | RTL |
 | Worst setup and hold slack, slow and fast libraries, 5% derate; routing and antenna violations | at least 0 ns; 0 | 9.69, 0.112 ns; 0 | | | flow | routed logic |
@@ -65,7 +67,7 @@ The delta-VGS loops of zr_gen never reach a loop gain of 1, and the loop bench p
 The drawn pair passes DRC and LVS (160 devices, 12 ports) and carries 946 fF of extracted wiring on
 19,946 um2 (`doc/drawn_pair.md`). Four planted faults are caught: a strap across one resistor segment
 of channel B (lvs), the bias start-up injector gated from PD_B (bias_startup), the n-well of one
-delta-VGS device of zr_gen on VDD (trim_error, through the model) and the PTAT gate opened from the first
+delta-VGS device of zr_gen on VDD (gen_ratio_ceiling, through the model with ideal channels) and the PTAT gate opened from the first
 stage of its own synchroniser (logic_bench). The logic's current is the flow's estimate while the
 counters run (8.62 uA) and between the halves (20.02 uA), weighted by an 8-bit conversion, the window
 over which the span bench averages the analog current. What is not met stands in
@@ -82,16 +84,30 @@ VDDA and one VSS strap. `doc/drawn_pair.md` describes the floorplan, the checks 
 
 ## CI time
 
-The budget is 200 CPU minutes, and 30 minutes on 8 cores. The clean-clone CI run of commit bf6d32d
-took 29 minutes and 189 CPU minutes, and the run of commit 03bbb17, which differs only in the logic,
-31 minutes and 218 CPU minutes, and the run of commit 306ff2c, which changes only documents, 37 minutes
-and 264 CPU minutes, as `.ci/run` printed. All three runs did the same simulations, so the CPU time of
-this work moves by a third between runs on this machine, and the budget is met in one run and missed in
-the other two. In the second run the checks took 22 minutes of wall time and the planted faults
-8.5. The model bench runs its decks side by side on idle cores, the supply and pair benches run the
-corner temperature only under `make corner-temps`, the flow runs once for all three corners, and the
-two configurations run at the same time. `signoff/pending` lists the CI time, and `doc/failures.md`
-has the earlier runs.
+The budget is 180 CPU minutes and 30 minutes on 8 cores, and 100 minutes on 2 cores, measured on a
+clean clone with `.ci/run`, which prints its wall and CPU time. The clean-clone run of commit 8289bed
+limited to 2 cores (`taskset -c 0,1 bash .ci/run`) took 116 minutes and 222 CPU minutes, 88 of them in
+the models configuration's checks.
+
+The table gives each bench's CPU time for one run, measured with `/usr/bin/time` around `signoff sim` of
+that bench alone, one ngspice process a run, while other simulations shared the 8-core machine, so the
+figures can move by about 15%. Every bench that this work added or lengthened names the cut that pays
+for it.
+
+| Bench | Runs in CI | CPU minutes a run (corner, commit) | Change in this work, and the cut that pays for it |
+|---|---|---|---|
+| span | 3 corners | 23.2 (ff_hot, 8289bed) | none |
+| spread | tt, 30 samples | 2.5 a sample, 74 in all (tt, 8289bed) | none |
+| supply | 3 corners | 4.6 (tt), 11.5 (ss_cold), 7.7 (ff_hot), at cfa8da9 | lengthened by the corner temperature for supply_shift_corner, about 10 minutes over three corners; paid by the wakeup and powerdown cuts |
+| wakeup | 3 corners | 2.5 to 2.7 (cb7c3a6), was 6.7 to 7.9 | final periods over 24 cycles instead of 40, and reltol 5e-4 as in span (figures move by at most 0.03 us); saves about 14 minutes |
+| powerdown | ff_hot | 4.2 (eb4dc3b), was 10.1 | reltol 5e-4 as in span (currents within 0.01%); saves about 6 minutes |
+| channel | 3 corners | 1.3 to 1.5 (bd0dc32) | lengthened by the 0.34 V point and the stage levels, about 0.3 minutes a corner; paid by the powerdown cut |
+| model | 3 corners | 16 to 27 (tt, c92760c) | none |
+| gen_model | 3 corners | 0.2 (cec6002) | new; the zr_gen fault reruns it in place of the model bench, which saves about 45 minutes |
+| pair (zr_pair configuration) | 3 corners | 5.1 (ff_hot, 3c3899a) | none |
+| flow | once | 6.9 (3c3899a) | runs once and keeps no cache |
+| noise, startup, loop, gen | 3 corners each | 0.15, 0.08, 0.12, 0.03 (ff_hot, 3c3899a) | none |
+| conversion, ratio | outside CI | | moved to `sweeps/design.toml`, because no row reads them |
 
 ## Pins
 
@@ -128,7 +144,7 @@ make gds        # draws the VCO pair into build/gds/zr_pair.gds
 make picture    # renders doc/zr_pair.png from the drawn pair
 make crossings  # each block's shortest bench at the crossing corners of sweeps/crossings.toml
 make locking    # the extracted pair near equal ring frequencies behind a supply resistance
-make corner-temps  # the supply and pair benches also at the extreme corners' own temperatures
+make corner-temps  # the pair bench also at the extreme corners' own temperatures
 make words      # the default conversion words, from the ratio bench at tt through trim/trim.py
 make flow       # zr_ctrl and zr_trim through the stock OpenROAD flow into build/flow
 make plots      # the datasheet's curves from the last sign-off run in build/signoff/zarin_ratio
@@ -155,7 +171,7 @@ their recorded results are in `doc/crossings.md` and `doc/drawn_pair.md`.
 | `benches/` | ngspice testbenches, the loop-gain and model benches, the noise estimate and the conversion words |
 | `tests/` | RTL tests, the logic testbench and reset test, Python tests, test cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI (crossing corners, locking) |
+| `sweeps/` | configurations of the runs outside CI (crossing corners, locking, the conversion and ratio benches, the candidate ring) |
 | `doc/` | datasheet, design review, design failures, the drawn pair, the crossings, the schematic redraw and the plot script |
 
 The conversion words in `benches/conversion_words.inc`, which the spread, supply and pair benches use,

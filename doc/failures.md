@@ -254,7 +254,7 @@ Attempt 2 ran through the channel_ramp bench (commit 15088ca). The figures of at
 - **Attempt 2.** Each node ramps at I/(2C), but its top level still follows the current. At ff_hot a rising node cannot pass its falling input plus the pair's VSG, which grows as n UT ln(I), so the swing grows from 574 to 702 mV and the exponent falls to 0.672. At ss_cold and 1.1 V the tail leaves saturation near the top, the swing falls from 947 to 921 mV, and the exponent rises to 1.090. Next fix: clamp each node at a level that does not depend on the current, with the crossing below the pair's VSG.
 - **Attempt 3.** The replica-held clamp fixed the top level at tt and ss_cold (0.42 to 0.44 V, replica at 0.45 to 0.46 V). The sinks had to be wide as well: with 1u/4u sinks in moderate inversion tt gave 0.902, with 2u/2u 0.946, with 8u/2u 0.959 at 6.2 MHz. The same clamp with its gate at VSS instead of a replica gave 0.849 tt, 0.883 ss_cold and 0.806 ff_hot. At ff_hot the pair's VSG is below the clamp level, so the nodes peak at 0.34 to 0.40 V (0.26 to 0.28 V with a 0.30 V clamp) and never reach the clamp, and the input-plus-VSG limit of attempt 2 remains. A pair of 0.3 um width did not help (0.845 and 0.857). Next fix: a pair whose VSG at ff_hot stays above the clamp level (a longer pair, or a clamp level taken from a replica of the pair's own VSG), then a real amplifier in place of the ideal one, with its phase margin, its wake-up from a gate held in power-down, the headroom at ss_cold and 1.1 V, and the spread bench.
 
-### CI time (at most 200 CPU minutes, and 30 minutes on 8 cores)
+### CI time (at most 180 CPU minutes and 30 minutes on 8 cores, and 100 minutes on 2 cores; 200 and 30 before the review of the signed-off macro)
 
 | Run | Change | CPU time | Wall time |
 |---|---|---|---|
@@ -263,6 +263,8 @@ Attempt 2 ran through the channel_ramp bench (commit 15088ca). The figures of at
 | clean-clone CI of bf6d32d | the model bench starts a deck only while fewer tasks than cores are runnable | 189 min | 29 min |
 | clean-clone CI of 03bbb17 | the same simulations, with the logic of attempt 6 at the logic supply current, on a machine with nothing else running | 218 min | 31 min |
 | clean-clone CI of 306ff2c | the same simulations, documents only changed | 264 min | 37 min |
+| clean-clone CI of 8289bed, 8 cores | the signed-off macro, run at its review | 225 min | 31 min |
+| clean-clone CI of 8289bed, limited to 2 cores | the same, `taskset -c 0,1 bash .ci/run` | 222 min | 116 min |
 
 The faults took 29 minutes in the first run, because the zr_gen fault reruns the model bench at each
 corner with two corners at a time, and each bench ran its decks one after another. With every deck at
