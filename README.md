@@ -27,7 +27,8 @@ power-down pin and a defined wake-up.
 ## Results
 
 The figures below come from the clean-clone CI run of commit 03bbb17 (`signoff run` on both
-configurations). Every analog block is simulated as transistors in ngspice, with the control
+configurations), and those of the channel, supply_shift_corner and gen_model rows from the clean-clone CI
+run of commit 4dab81c, which gave the same figures for every other row. Every analog block is simulated as transistors in ngspice, with the control
 co-simulated through Verilator where the bench holds the whole macro. The drawn pair (swap switches, both
 transconductors and both rings) is simulated from its extracted layout in every bench that holds it, and
 the other blocks from their schematics with estimated wire loads. The model rows come from the
@@ -56,7 +57,7 @@ ff_hot (ff, 1.3 V, 85 C, fast passives).
 | f_PTAT/f_REF at 85 C (project row, kept below 1) | at most 0.92 | 0.824 | 0.766 | 0.895 | span | extracted pair |
 | Ring frequency against input from 0.15 to 0.34 V, exponent (project stretch row; goal 0.97) | at least 0.9 | 0.785 | 0.849 | 0.557 | channel | schematic |
 | Error after a two-point trim, generator alone through the model with ideal channels (project row) | at most 2.0 C | 1.125 C | 1.000 C | 0.813 C | gen_model | model |
-| V_PTAT/V_REF at 85 C through ideal channels (project row) | at most 0.92 | 0.763 | | | gen_model | model |
+| V_PTAT/V_REF at 85 C through ideal channels (project row) | at most 0.92 | 0.763 | 0.707 | 0.831 | gen_model | model |
 | Failed checks of the logic testbench around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | logic | RTL |
 | Failed checks of the control's sequence test; of the trim unit against the trim procedure | 0; 0 | 0; 0 | | | rtl, trim_rtl | RTL |
 | Worst setup and hold slack, slow and fast libraries, 5% derate; routing and antenna violations | at least 0 ns; 0 | 9.69, 0.112 ns; 0 | | | flow | routed logic |
@@ -87,7 +88,11 @@ VDDA and one VSS strap. `doc/drawn_pair.md` describes the floorplan, the checks 
 The budget is 180 CPU minutes and 30 minutes on 8 cores, and 100 minutes on 2 cores, measured on a
 clean clone with `.ci/run`, which prints its wall and CPU time. The clean-clone run of commit 8289bed
 limited to 2 cores (`taskset -c 0,1 bash .ci/run`) took 116 minutes and 222 CPU minutes, 88 of them in
-the models configuration's checks.
+the models configuration's checks. The clean-clone run of commit 4dab81c limited to 2 cores took 155
+minutes and 307 CPU minutes, 154 of them in the models configuration's spec check, and ended in SIGNOFF
+OPEN for the macro (supply_shift_corner, listed in `signoff/pending`) and SIGNOFF PASS for the pair. It is
+over the 2-core budget and over CI's own limit of 120 minutes, and the cause of the rise over the run of
+8289bed, which did more simulation, was not found in this work. No 8-core run of this commit was made.
 
 The table gives each bench's CPU time for one run, measured with `/usr/bin/time` around `signoff sim` of
 that bench alone, one ngspice process a run, while other simulations shared the 8-core machine, so the

@@ -265,6 +265,7 @@ Attempt 2 ran through the channel_ramp bench (commit 15088ca). The figures of at
 | clean-clone CI of 306ff2c | the same simulations, documents only changed | 264 min | 37 min |
 | clean-clone CI of 8289bed, 8 cores | the signed-off macro, run at its review | 225 min | 31 min |
 | clean-clone CI of 8289bed, limited to 2 cores | the same, `taskset -c 0,1 bash .ci/run` | 222 min | 116 min |
+| clean-clone CI of 4dab81c, limited to 2 cores | gen_model in place of the model bench in the zr_gen fault, conversion and ratio outside CI, shorter wakeup and powerdown runs, supply at the corner temperature | 307 min | 155 min |
 
 The faults took 29 minutes in the first run, because the zr_gen fault reruns the model bench at each
 corner with two corners at a time, and each bench ran its decks one after another. With every deck at
