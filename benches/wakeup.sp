@@ -6,7 +6,7 @@ ZARIN-RATIO wake-up: enable edge to the first count, and ring settling before it
 set xtrtol=7
 save en_source busy xm.clk_a xm.clk_b
 
-* Use the span bench's reltol of 5e-4, which runs three times faster than 1e-4. It moved the
+* Use the span bench's reltol of 5e-4, which runs about twice as fast as 1e-4. It moved the
 * first count and the settling lead by at most 0.03 us at each corner.
 option reltol=5e-4
 
