@@ -383,11 +383,16 @@ def generator_curves(folder, head):
     return vptat, vref, ptat, ref
 
 
+def ideal_table():
+    """Inputs and a one-temperature table of both rings at IDEAL_MHZ_PER_V."""
+    inputs = np.array(IDEAL_INPUTS)
+    return inputs, np.full((2, 1, len(inputs)), IDEAL_MHZ_PER_V * inputs)
+
+
 def generator_alone(folder, head):
     """Trim error and ratio at 85 C of the generator's curves through the model, with both channels ideal."""
     _, _, ptat, ref = generator_curves(folder, head)
-    inputs = np.array(IDEAL_INPUTS)
-    table = np.full((2, 1, len(inputs)), IDEAL_MHZ_PER_V * inputs)
+    inputs, table = ideal_table()
     print(f"model: both channels at {IDEAL_MHZ_PER_V:g} MHz/V")
     write_parameters(folder / PARAMETERS, IDEAL_WAKE_US, ptat, ref, (27.0,), inputs, table)
 

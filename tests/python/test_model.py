@@ -78,8 +78,7 @@ def test_table_inputs_cover_both_ranges():
 def test_written_parameters_reach_the_model(tmp_path):
     print("model: ideal channels through the written include, two 12-bit conversions")
     ptat, ref = (0.20, 6e-4, 2e-7), (0.25, -1e-5, 0.0)
-    inputs = np.array(model.IDEAL_INPUTS)
-    table = np.full((2, 1, len(inputs)), model.IDEAL_MHZ_PER_V * inputs)
+    inputs, table = model.ideal_table()
     model.write_parameters(tmp_path / model.PARAMETERS, model.IDEAL_WAKE_US, ptat, ref, (27.0,), inputs, table)
     binary = model.compile_model(tmp_path)
     for temp in (-20.0, 85.0):
