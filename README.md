@@ -122,7 +122,7 @@ for it.
 | VDDD | supply | logic supply, the same rail as VDDA |
 | VSS | supply | ground |
 | EN | input | high runs the macro; low powers it down after any code being published is loaded |
-| RST_N | input | low resets every register, CODE and DONE |
+| RST_N | input | low resets every register, CODE and DONE; required once after power-up |
 | WIN | input | window length: low for 8 bits, high for 12 bits |
 | CODE[12:0] | output | last completed conversion, held for a whole window |
 | CODE_WIN | output | window length of CODE: 0 for 8 bits, 1 for 12 bits |
@@ -154,6 +154,8 @@ make words      # the default conversion words, from the ratio bench at tt throu
 make flow       # zr_ctrl and zr_trim through the stock OpenROAD flow into build/flow
 make plots      # the datasheet's curves from the last sign-off run in build/signoff/zarin_ratio
 ```
+
+In a co-simulation the control resets on the falling edge of RST_N, so that edge must come after time 0.
 
 `make test` builds the leaf netlists from the xschem schematics in `cells/`, the drawn pair from
 `layout/zr_pair.tcl`, the co-simulation library of the control from `rtl/`, and a Python environment

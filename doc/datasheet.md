@@ -21,7 +21,7 @@ The macro runs from 1.1 to 1.3 V over -20 to 85 C, uses sg13_lv MOS, rppd and ca
 | VDDD | supply | logic supply, the same rail as VDDA |
 | VSS | supply | ground |
 | EN | input | high runs the macro; low powers it down after any code being published is loaded |
-| RST_N | input | low resets every register, CODE and DONE |
+| RST_N | input | low resets every register, CODE and DONE; required once after power-up |
 | WIN | input | window length: low for 8 bits, high for 12 bits |
 | CODE[12:0] | output | last completed conversion, held for a whole window |
 | CODE_WIN | output | window length of CODE: 0 for 8 bits, 1 for 12 bits |
@@ -38,6 +38,8 @@ The trim unit (zr_trim, in the logic top zr_logic) adds these ports:
 
 ## Operation
 
+After power-up, pull RST_N low and release it before you raise EN. The control has no defined
+power-up state, and from some states (both clock muxes off with their wake enable low) it never starts.
 Raise EN to start. The rings start within about 1.3 us (the model bench's wake-up figure at tt), and the
 control waits 64 reference periods and one toggle of the PTAT ring before it opens the first window, so
 both rings have settled to within 1% of their periods before the first count. A window has two halves
